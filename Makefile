@@ -1,0 +1,36 @@
+# Crovane: set-up, the main loop run, tests and signoff
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIG := signoff/crovane.toml
+
+.PHONY: setup loop test signoff vstep clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# 150 mV loop at the typical corner: amplitude error, settling time, supply current
+loop: setup
+	signoff sim $(CONFIG) loop150 --corner tt | grep -E '^(amp_err_pct|fund_mv|settle_us|idd_ua) '
+
+test: setup
+	python3 -m pytest -q
+
+signoff: setup
+	signoff run $(CONFIG)
+
+# VDD stepped 3.0 -> 3.6 -> 3.0 V in the settled 150 mV loop; too long for CI
+vstep: setup
+	mkdir -p build
+	signoff sim $(CONFIG) vstep --corner tt > build/vstep.txt
+	{ echo "# VDD step in the 150 mV loop"; echo; \
+	  echo "Written by make vstep from the schematic at the typical corner (bench vstep, ngspice)."; \
+	  echo "Steps: 3.0 to 3.6 V at 500 us, back to 3.0 V at 800 us, 1 us edges."; echo; \
+	  echo '```'; grep -E '^(dev|resettle)[0-9]_' build/vstep.txt; echo '```'; } > doc/vstep.md
+	cat doc/vstep.md
+
+clean:
+	rm -rf build spec

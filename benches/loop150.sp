@@ -1,0 +1,23 @@
+* Crovane closed loop, 150 mV range, from the supply ramp
+.include ../cells/crovane.spice
+.include resonator.spice
+
+* supply and reference ramp together; RANGE low
+vsup vsrc 0 pwl(0 0 1u {vdd})
+rsup vsrc vdd 1
+vref refsrc 0 pwl(0 0 1u 2.0)
+rref refsrc ref 1k
+rrange range 0 1k
+
+xres drive sense 0 resonator
+xdut vdd 0 ref range sense drive crovane
+
+.control
+set num_threads=1
+save v(drive) v(xdut.tiaout) v(xdut.vctrl) i(vsup)
+tran 5n 900u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(drive) v(xdut.tiaout) v(xdut.vctrl) i(vsup)
+.endc
+.end

@@ -1,0 +1,92 @@
+* Crovane TIA loop gain, feedthrough loop and oscillator loop phase over VCTRL
+
+vsup vdd 0 {vdd}
+vref refsrc 0 2.0
+rref refsrc ref 1k
+rrange range 0 1k
+xladder vdd 0 ref range vtia vcm vset crovane_ladder
+xbias vdd 0 ib_tia ib_servo ib_det ib_int crovane_bias
+rdet ib_det 0 5meg
+rint ib_int 0 5meg
+
+* VCTRL from a bench source through the integrator's own source resistance
+vctl ctlsrc 0 1.0
+rctl ctlsrc vctrl 8meg
+
+* TIA with its op-amp loop opened between OUT and FB
+xtia vdd 0 sense out tiaout vtia vctrl ib_tia crovane_tia
+vinj tiaout out dc 0 ac 0
+iinj 0 tiaout dc 0 ac 0
+
+* driver, opened at its input for the outer loops
+vdrv tiaout drvin dc 0 ac 0
+idrv 0 drvin dc 0 ac 0
+xdriver vdd 0 drvin bias drive crovane_driver
+xservo vdd 0 drive vcm bias ib_servo crovane_servo
+
+* resonator with its pads, and the detector gate on DRIVE
+rm drive m1 40k
+lm m1 m2 1.27
+cm m2 sense 19.9f
+c0 drive sense 1p
+cpd drive 0 2p
+cps sense 0 2p
+cdet drive 0 0.1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach v 0.15 0.50 0.80 1.00 1.10 1.20 1.30 1.40
+  alter vctl dc = $v
+  let tag = floor($v*1000+0.5)
+
+  * op-amp loop, with everything in place
+  alter vinj ac = 1
+  alter iinj ac = 0
+  ac dec 20 2meg 1g
+  let tv = -v(out)/v(tiaout)
+  set vplot = $curplot
+  alter vinj ac = 0
+  alter iinj ac = 1
+  ac dec 20 2meg 1g
+  let ti = i(vinj)/(1 - i(vinj))
+  let tloop = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+  set aplot = $curplot
+  alter iinj ac = 0
+
+  * oscillator loop, opened at the driver input
+  alter vdrv ac = 1
+  ac dec 200 0.9meg 1.1meg
+  let tv = -v(drvin)/v(tiaout)
+  set vplot = $curplot
+  alter vdrv ac = 0
+  alter idrv ac = 1
+  ac dec 200 0.9meg 1.1meg
+  let ti = i(vdrv)/(1 - i(vdrv))
+  let tosc = -({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+  set oplot = $curplot
+
+  * feedthrough loop, motional branch removed
+  alter rm = 1e15
+  alter idrv ac = 0
+  alter vdrv ac = 1
+  ac dec 20 100k 100meg
+  let tv = -v(drvin)/v(tiaout)
+  set vplot = $curplot
+  alter vdrv ac = 0
+  alter idrv ac = 1
+  ac dec 20 100k 100meg
+  let ti = i(vdrv)/(1 - i(vdrv))
+  let tft = -({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+  alter idrv ac = 0
+  alter rm = 40k
+
+  wrdata tia_ft_{$&tag}.dat tft
+  setplot $aplot
+  wrdata tia_loop_{$&tag}.dat tloop
+  setplot $oplot
+  wrdata tia_osc_{$&tag}.dat tosc
+end
+.endc
+.end

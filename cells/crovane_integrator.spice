@@ -1,0 +1,40 @@
+* Crovane integrator: PMOS-input 5T OTA into Rz and Cint
+.subckt crovane_integrator VDD VSS INP INN OUT VTIA RANGE IBIAS
+
+* bias input, 5 units of 40 nA from 200 nA
+xmb1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=10u
+xmb2 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=10u
+xmb3 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=10u
+xmb4 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=10u
+xmb5 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=10u
+
+* tail, 40 nA on both ranges
+xmn1 pd IBIAS VSS VSS sg13_hv_nmos w=2u l=10u
+xmpd pd pd VDD VDD sg13_hv_pmos w=2u l=10u
+xmt tail pd VDD VDD sg13_hv_pmos w=2u l=10u
+
+* Input pair. Bodies on VDD raise |Vt|, so OUT can reach the triode's
+* turn-on edge (about 1.6 V at fast) with the inputs near 0.7 V.
+xm1 d1 INP s1 VDD sg13_hv_pmos w=4u l=10u
+xm2 OUT INN s2 VDD sg13_hv_pmos w=4u l=10u
+
+* Degeneration, 3.9 MOhm a side. It cuts gm by 3.3 on the 500 mV range,
+* where the plant gain is 3.3 times higher, and keeps the full tail for slew.
+xrd1 tail s1 VSS rhigh w=0.5u l=1430u b=0
+xrd2 tail s2 VSS rhigh w=0.5u l=1430u b=0
+xms1 tail RANGE s1 VDD sg13_hv_pmos w=2u l=0.4u
+xms2 tail RANGE s2 VDD sg13_hv_pmos w=2u l=0.4u
+
+* mirror load
+xm3 d1 d1 VSS VSS sg13_hv_nmos w=4u l=20u
+xm4 OUT d1 VSS VSS sg13_hv_nmos w=4u l=20u
+
+* Zero and integrating capacitor, returned to the triode's turn-on edge.
+* EDGE copies the triode from VTIA, so VCTRL powers up with the triode just
+* off and a supply step never reaches the triode's gate.
+xrz OUT z VSS rhigh w=0.5u l=2940u b=0
+xcint z EDGE cap_cmim w=100u l=100u
+xme EDGE EDGE VTIA VTIA sg13_hv_pmos w=20u l=2u
+xmn2 EDGE IBIAS VSS VSS sg13_hv_nmos w=2u l=10u
+xmn3 EDGE IBIAS VSS VSS sg13_hv_nmos w=2u l=10u
+.ends crovane_integrator

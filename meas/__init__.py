@@ -1,0 +1,35 @@
+"""Waveform measurements for the Crovane testbenches."""
+
+import argparse
+import math
+import sys
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made from the data given."""
+
+
+class Parser(argparse.ArgumentParser):
+    # A usage error fails like any other bad input, with one line and no figure.
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def note(message):
+    print(f"note: {message}", file=sys.stderr)
+
+
+def run(prog, measure, argv=None):
+    """Print the figures that measure(argv) returns as name = value, or fail."""
+    try:
+        figures = measure(sys.argv[1:] if argv is None else argv)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}, not a number")
+    except MeasureError as error:
+        print(f"{prog}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {float(value):.6g}")
+    return 0

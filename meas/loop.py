@@ -1,0 +1,113 @@
+"""Amplitude, frequency, settling and supply current of the closed oscillator loop."""
+
+import sys
+
+import numpy as np
+
+from meas import MeasureError, Parser, note, run, wave
+
+MIN_CYCLES = 25
+LAST_CYCLES = 20
+BAND = 0.10
+
+
+def find_cycles(t, drive, fs):
+    """Cycle edges of the drive, failing below MIN_CYCLES whole cycles."""
+    edges = wave.cycle_edges(t, drive, 1 / fs)
+    cycles = max(len(edges) - 1, 0)
+    if cycles < MIN_CYCLES:
+        raise MeasureError(f"{cycles} whole cycles of the drive, at least {MIN_CYCLES} needed")
+    return edges
+
+
+def cycle_amplitudes(t, y, edges):
+    """Peak amplitude of the fundamental in each cycle between consecutive edges."""
+    return wave.fourier(t, y, edges[:-1], edges[1:], orders=1)[:, 1]
+
+
+def last_cycles(t, y, edges, orders=3):
+    """Mean and harmonic amplitudes of y over the last LAST_CYCLES cycles."""
+    return wave.fourier(t, y, edges[-LAST_CYCLES - 1], edges[-1], LAST_CYCLES, orders)
+
+
+def fundamental(t, drive, fs):
+    """Settled drive amplitude, the fundamental over the last cycles."""
+    return last_cycles(t, drive, find_cycles(t, drive, fs), orders=1)[1]
+
+
+def settle_time(edges, amplitudes, setpoint):
+    """End of the last cycle outside the band, and whether any later cycle is inside."""
+    outside = np.nonzero(np.abs(amplitudes - setpoint) > BAND * setpoint)[0]
+    if not outside.size:
+        return edges[0], True
+    return edges[outside[-1] + 1], outside[-1] < len(amplitudes) - 1
+
+
+def measure(argv):
+    parser = Parser(prog="meas.loop", description="Closed-loop oscillator figures from a transient table.")
+    parser.add_argument("data")
+    parser.add_argument("--setpoint", type=float, required=True, help="amplitude setpoint in V peak")
+    parser.add_argument("--fs", type=float, default=1e6, help="nominal oscillation frequency in Hz")
+    parser.add_argument("--drive", default="v(drive)")
+    parser.add_argument("--tia", default="v(tiaout)")
+    parser.add_argument("--supply", default="i(vsup)")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--harmonics", action="store_true", help="add TIA output HD2 and HD3")
+    mode.add_argument("--short", action="store_true", help="err_pct and fund_mv only, for a run started near balance")
+    args = parser.parse_args(argv)
+    if args.setpoint <= 0 or args.fs <= 0:
+        raise MeasureError("--setpoint and --fs must be positive")
+
+    names = [args.drive]
+    if not args.short:
+        names.append(args.supply)
+    if args.harmonics:
+        names.append(args.tia)
+    t, columns = wave.read_real(args.data, names)
+    drive = columns[args.drive]
+
+    edges = find_cycles(t, drive, args.fs)
+    levels = last_cycles(t, drive, edges)
+    amplitude = levels[1]
+    error = 100 * (amplitude - args.setpoint) / args.setpoint
+    if args.short:
+        return [("err_pct", error), ("fund_mv", 1e3 * amplitude)]
+    figures = [("amp_err_pct", error), ("fund_mv", 1e3 * amplitude)]
+
+    start, stop = edges[-LAST_CYCLES - 1], edges[-1]
+    inside = (t > start) & (t < stop)
+    recent = np.concatenate((np.interp([start, stop], t, drive), drive[inside]))
+    frequency = LAST_CYCLES / (stop - start)
+
+    settle, settled = settle_time(edges, cycle_amplitudes(t, drive, edges), args.setpoint)
+    if not settled:
+        settle = t[-1]
+        note(f"the drive amplitude had not settled within {BAND:.0%} of the setpoint by the end of the data, "
+             "so settle_us is the end time and only a lower bound")
+
+    figures += [
+        ("pos_exc_mv", 1e3 * (recent.max() - levels[0])),
+        ("half_pp_mv", 1e3 * (recent.max() - recent.min()) / 2),
+        ("drive_hd2_pct", 100 * levels[2] / levels[1]),
+        ("osc_freq_hz", frequency),
+        ("freq_err_pct", 100 * (frequency - args.fs) / args.fs),
+        ("settle_us", 1e6 * settle),
+        ("idd_ua", -1e6 * wave.mean_between(t, columns[args.supply], start, stop)),
+    ]
+
+    if args.harmonics:
+        tia = last_cycles(t, columns[args.tia], edges)
+        with np.errstate(divide="ignore"):
+            figures += [
+                ("hd2_dbc", 20 * np.log10(tia[2] / tia[1])),
+                ("hd3_dbc", 20 * np.log10(tia[3] / tia[1])),
+            ]
+    return figures
+
+
+def main(argv=None):
+    return run("meas.loop", measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
