@@ -13,7 +13,7 @@ vctl ctlsrc 0 1.0
 rctl ctlsrc vctrl 8meg
 
 xtia vdd 0 sense tiaout tiaout vtia vctrl ib_tia crovane_tia
-xdriver vdd 0 tiaout bias drive crovane_driver
+xdriver vdd 0 tiaout bias drive sense crovane_driver
 xservo vdd 0 drive vcm bias ib_servo crovane_servo
 
 * motional branch replaced by a bench current; C0, pads and detector load kept

@@ -18,10 +18,11 @@ xtia vdd 0 sense out tiaout vtia vctrl ib_tia crovane_tia
 vinj tiaout out dc 0 ac 0
 iinj 0 tiaout dc 0 ac 0
 
-* driver, opened at its input for the outer loops
+* Driver, opened at its input for the outer loops. This source's plus side is
+* the TIA's, so its Middlebrook ratios are taken the other way round.
 vdrv tiaout drvin dc 0 ac 0
 idrv 0 drvin dc 0 ac 0
-xdriver vdd 0 drvin bias drive crovane_driver
+xdriver vdd 0 drvin bias drive sense crovane_driver
 xservo vdd 0 drive vcm bias ib_servo crovane_servo
 
 * resonator with its pads, and the detector gate on DRIVE
@@ -57,13 +58,13 @@ foreach v 0.15 0.50 0.80 1.00 1.10 1.20 1.30 1.40
 
   * oscillator loop, opened at the driver input
   alter vdrv ac = 1
-  ac dec 200 0.9meg 1.1meg
-  let tv = -v(drvin)/v(tiaout)
+  ac lin 301 0.985meg 1.007meg
+  let tv = -v(tiaout)/v(drvin)
   set vplot = $curplot
   alter vdrv ac = 0
   alter idrv ac = 1
-  ac dec 200 0.9meg 1.1meg
-  let ti = i(vdrv)/(1 - i(vdrv))
+  ac lin 301 0.985meg 1.007meg
+  let ti = -i(vdrv)/(1 + i(vdrv))
   let tosc = -({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
   set oplot = $curplot
 
@@ -72,12 +73,12 @@ foreach v 0.15 0.50 0.80 1.00 1.10 1.20 1.30 1.40
   alter idrv ac = 0
   alter vdrv ac = 1
   ac dec 20 100k 100meg
-  let tv = -v(drvin)/v(tiaout)
+  let tv = -v(tiaout)/v(drvin)
   set vplot = $curplot
   alter vdrv ac = 0
   alter idrv ac = 1
   ac dec 20 100k 100meg
-  let ti = i(vdrv)/(1 - i(vdrv))
+  let ti = -i(vdrv)/(1 + i(vdrv))
   let tft = -({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
   alter idrv ac = 0
   alter rm = 40k

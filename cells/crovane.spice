@@ -7,7 +7,7 @@ xbias VDD VSS IB_TIA IB_SERVO IB_DET IB_INT crovane_bias
 
 * sustaining amplifier
 xtia VDD VSS SENSE TIAOUT TIAOUT VTIA VCTRL IB_TIA crovane_tia
-xdriver VDD VSS TIAOUT BIAS DRIVE crovane_driver
+xdriver VDD VSS TIAOUT BIAS DRIVE SENSE crovane_driver
 xservo VDD VSS DRIVE VCM BIAS IB_SERVO crovane_servo
 
 * amplitude loop

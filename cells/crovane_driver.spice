@@ -1,0 +1,27 @@
+* Crovane drive-electrode driver
+.subckt crovane_driver VDD VSS IN BIAS OUT CANCEL
+
+* gate coupling
+xcc IN gate cap_cmim w=82u l=82u
+
+* Rb is 200 kOhm (Rb Cc near 80 kHz) rather than 1 MOhm, so the gate recovers from the TIA's power-up step within the servo's start-up time.
+xrb BIAS gate VSS rhigh w=1u l=136u b=0
+
+* common source, 30 units of the servo replica
+xm1 OUT gate source VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=30
+
+* load and degeneration, 5 units in parallel
+xrd VDD OUT VSS rppd w=1u l=232u b=0 m=5                $ 12 kOhm, resistive drive node
+xrs source VSS VSS rppd w=1u l=24.5u b=0 m=5            $ 1.3 kOhm, Ad near 5
+
+* C0 cancellation. An inverted half-scale copy of DRIVE drives 2 pF into the
+* sense node, so the resonator's feedthrough current never reaches the TIA and
+* Cf is free to stay small. Gain is RD2 / (RS2 + 1/gm), 0.5 within a few percent.
+xmc inv OUT invs VSS sg13_hv_nmos w=5u l=1u
+xrs2 invs VSS VSS rppd w=1u l=77u b=0                  $ 20 kOhm, about 27 uA
+xrd2 VDD inv VSS rppd w=1u l=42u b=0                   $ 11 kOhm
+xcx inv CANCEL cap_cmim w=36.5u l=36.5u                $ 2 pF, C0 / 0.5
+* source bypass, its zero cancels the output pole so the copy stays in phase
+xcs2 invs VSS cap_cmim w=29u l=29u                     $ 1.26 pF
+
+.ends crovane_driver

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed by reading before any circuit was drawn, and a second
+reading added three start-up and budget cases. This table keeps every finding
+that held, what we did about it and where it is checked. "Pending" in the last
+column means the check exists but its figure is still on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - TIA phase margin of 14 to 28 degrees when Rf is low, because the
+       op-amp was sized for a feedback factor well below one.
+     - Breaks tia_phase_margin
+     - The op-amp is compensated for unity feedback (Miller capacitor with
+       a nulling resistor, about 7 MHz crossover with the driver and C0 in
+       place, 40 uA output stage).
+     - tia_loop at eight VCTRL points, every corner
+   * - R2
+     - TIA, driver and C0 form a second loop at 0 degrees with a gain near 3
+       at high Rf, so the circuit can start off resonance.
+     - Breaks settling and amplitude
+     - Cf is 7.5 pF, 1.5 Ad C0 at Ad = 5, and the drive node is resistive, so
+       Ad is flat and known.
+     - tia_loop prints the feedthrough loop gain (motional branch removed);
+       the loop benches print the oscillation frequency against fs
+   * - R3
+     - 500 mV range settles 10 to 15% high from a fixed K and from DRIVE's
+       second harmonic.
+     - Breaks amplitude_500
+     - K is switched by RANGE (5.2 and 9.3 against the hold node's mean
+       current), the driver is degenerated (HD2 under 1%), and the amplitude
+       is taken as the fundamental.
+     - loop500 at every corner, with positive excursion, half peak-to-peak,
+       fundamental and DRIVE HD2
+   * - R4
+     - The K cancellation holds at one temperature only.
+     - Degrades margin
+     - K is set at mid temperature; the residual is carried in the budget.
+     - loop150 at slow and fast
+   * - R5
+     - A current-driven DRIVE lags 17 degrees at fs, so the loop phase
+       and the frequency pull grow.
+     - Stretch row, start-up
+     - DRIVE is a 12 kOhm rppd node, about 13 degrees at 1 MHz.
+     - tia_loop prints the oscillator loop phase at fs; the loop benches print
+       the oscillation frequency
+   * - R6
+     - The hold node pole sits near the 500 mV crossover.
+     - Degrades margin
+     - Droop near 5 mV/us; integrator gm cut by 3.3 on the 500 mV range so both
+       ranges cross near 4 kHz.
+     - loop500; a setpoint step after settling is still to come
+   * - R7
+     - A 1 uA integrator tail needs 390 pF of Cint.
+     - Area
+     - 40 nA tail, 15 pF and 8 MOhm of rhigh.
+     - cells/crovane_integrator.spice; olstep
+   * - R8
+     - Cint returned to VDD puts a supply step on VCTRL.
+     - Degrades margin
+     - Cint and Rz return to EDGE, a copy of the triode's turn-on edge taken
+       from VTIA, so VDD never reaches the triode's gate.
+     - make vstep (outside CI), recorded in doc/vstep.md
+   * - R9
+     - olstep with the loop open starts VCTRL at a rail.
+     - Breaks step_response_down
+     - VCTRL is preset mid-swing and each direction is stepped separately;
+       a trace within 50 mV of a rail before the step fails the bench.
+     - olstep at every corner; a railed trace in the tests of meas.olstep
+   * - R10
+     - The servo slews DRIVE too slowly from a poor preset.
+     - Degrades settling
+     - The servo's Ccomp is returned to a preset from a replica of the driver
+       and its load whose drain is held at VCM.
+     - servo_loop prints the time for DRIVE's DC to reach VCM within 15 mV
+   * - C1
+     - On the 500 mV range a tail cut by 3.3 slews VCTRL too slowly to settle
+       by 600 us.
+     - Breaks settling_500
+     - The tail stays at 40 nA on both ranges; the 500 mV range cuts gm by
+       source degeneration (3.9 MOhm a side, shorted on the 150 mV range).
+       VCTRL powers up at the triode's turn-on edge (EDGE) instead of VTIA.
+     - loop500 at every corner
+   * - C2
+     - A fixed Cf with an Ad that follows mobility and supply leaves the hot,
+       low-supply crossing with a start-up gain near 1.7.
+     - Degrades start-up
+     - The driver is degenerated (gm RS of 2.6 to 4.4), so Ad is 4.7 to 5.3
+       over corners and crossings.
+     - Driver gain over the crossings is still to be run as a bench; loop
+       benches at slow and fast
+   * - C3
+     - At power-up the follower charges HOLD towards VDD before the driver is
+       biased, and the integrator then drives VCTRL far past balance.
+     - Degrades settling
+     - A PMOS clamp copies REPL less a Vgs and discharges HOLD exponentially
+       once it passes REPL, so HOLD is back near its no-signal level within a
+       few microseconds of DRIVE reaching VCM. The integrator itself is not
+       held, because EDGE already starts VCTRL near the turn-on edge.
+     - loop150 and loop500 at every corner
+   * - R11
+     - A resistive DRIVE within 15 degrees needs RD near 12 kOhm, so the
+       driver draws (VDD - 1.3 V) / RD, 130 to 210 uA, not the planned 60 uA.
+     - Budget
+     - Accepted. The supply row (300 uA at typical) still holds; the driver
+       needs no bias current, so its IBIAS port and the bias block's IB_DRV
+       output are dropped.
+     - loop500 idd_ua at typical
+   * - R12
+     - At power-up Cc takes about 9 pC through Rb, which lands on Ccomp and
+       leaves the servo a millisecond of slewing.
+     - Breaks settling
+     - The servo drives OUT through an NMOS follower with a matched follower
+       on the replica side, and Rb is 200 kOhm.
+     - servo_loop at every corner
+   * - R13
+     - The op-amp loop of the TIA cannot be opened from outside the cell.
+     - Testability
+     - The feedback network returns at a port FB of its own, joined to OUT at
+       the top level, so tia_loop opens the loop between them.
+     - tia_loop

@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while the first cut was simulated, with its cause
+and the fix that went in.
+
+## VCTRL started below ground and the oscillation died
+
+The first closed-loop run held the bench reference at 2.0 V from t = 0 while
+VDD ramped. The operating point at t = 0 then set Cint's charge from leakage
+paths, VCTRL started near -0.2 V with the triode fully on, and the oscillation
+died before the integrator could pull VCTRL back. On chip the reference comes
+up with the supply, so the loop benches now ramp REF with VDD. Cint and Rz
+return to EDGE, a diode-connected copy of the triode hanging from VTIA, so
+VCTRL powers up at the triode's turn-on edge whatever the start.
+
+## Start-up gain near 1.2 with a low-gain driver
+
+With a stand-in driver of Ad = 3.65 against a Cf sized for Ad = 5, the
+envelope grew by e only every 330 us. The largest real part of Ad Zt is
+1 / (2 w k C0) with k = Cf / (Ad C0) - 1, so the start-up gain depends on how
+well Cf matches the driver, not on Rf. The driver is now degenerated (gm RS of
+2.6 to 4.4) and holds Ad at 4.7 to 5.3 over corners and crossings.
+
+## Feedthrough loop gain read as 3.6
+
+The Middlebrook source at the driver input has its plus side on the TIA, the
+opposite of the source at the op-amp output, so its voltage and current ratios
+were inverted. The tia_loop bench now takes them the other way round and reads
+0.65.
+
+## Loop phase at fs read off resonance
+
+The oscillator loop was swept at 200 points a decade, 1.2% a point against a
+resonator bandwidth of 0.5%, so the nearest point to fs sat at 998 kHz. The
+sweep is now linear, 50 Hz a point around fs.
+
+## Servo wound up at power-up
+
+Cc must take about 9 pC through Rb when TIAOUT comes up to 2 V. That charge
+landed on the servo's Ccomp and left DRIVE 1 V below VCM for over a millisecond
+at typical. The servo now drives OUT through an NMOS follower (with a matched
+follower on the replica side), and Rb is 200 kOhm, so DRIVE's DC is within
+15 mV of VCM by 48 us at slow.
