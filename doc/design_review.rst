@@ -19,16 +19,19 @@ column means the check exists but its figure is still on the pending list.
      - TIA phase margin of 14 to 28 degrees when Rf is low, because the
        op-amp was sized for a feedback factor well below one.
      - Breaks tia_phase_margin
-     - The op-amp is compensated for unity feedback (Miller capacitor with
-       a nulling resistor, about 7 MHz crossover with the driver and C0 in
-       place, 40 uA output stage).
+     - The op-amp is compensated for unity feedback (1.35 pF Miller capacitor
+       with a 5.7 kOhm nulling resistor, about 6 MHz crossover with the driver
+       and the cancellation in place, 50 uA output stage).
      - tia_loop at eight VCTRL points, every corner
    * - R2
      - TIA, driver and C0 form a second loop at 0 degrees with a gain near 3
        at high Rf, so the circuit can start off resonance.
      - Breaks settling and amplitude
-     - Cf is 7.5 pF, 1.5 Ad C0 at Ad = 5, and the drive node is resistive, so
-       Ad is flat and known.
+     - First cut as planned: Cf of 7.5 pF (1.5 Ad C0) on a resistive drive
+       node. It left the slow corner with a start-up gain below one (see
+       doc/failures.md), so the plan's fallback is built. The driver cell
+       carries an inverted half-scale copy of DRIVE into 2 pF on SENSE, which
+       cancels C0, and Cf is 3 pF. The feedthrough loop gain is 0.3 to 0.46.
      - tia_loop prints the feedthrough loop gain (motional branch removed);
        the loop benches print the oscillation frequency against fs
    * - R3
@@ -36,8 +39,10 @@ column means the check exists but its figure is still on the pending list.
        second harmonic.
      - Breaks amplitude_500
      - K is switched by RANGE (5.2 and 9.3 against the hold node's mean
-       current), the driver is degenerated (HD2 under 1%), and the amplitude
-       is taken as the fundamental.
+       current), the driver is degenerated (HD2 under 1% on its own), and the
+       amplitude is taken as the fundamental. The triode still leaves 8 to 10%
+       of HD2 on DRIVE at 500 mV, so the 2% target is not met; the amplitude
+       rows hold because they read the fundamental.
      - loop500 at every corner, with positive excursion, half peak-to-peak,
        fundamental and DRIVE HD2
    * - R4
@@ -94,9 +99,10 @@ column means the check exists but its figure is still on the pending list.
        low-supply crossing with a start-up gain near 1.7.
      - Degrades start-up
      - The driver is degenerated (gm RS of 2.6 to 4.4), so Ad is 4.7 to 5.3
-       over corners and crossings.
-     - Driver gain over the crossings is still to be run as a bench; loop
-       benches at slow and fast
+       over corners and crossings, and with C0 cancelled the start-up gain no
+       longer rests on Cf matching Ad.
+     - Driver gain over the crossings was run once outside CI; loop benches
+       at slow and fast
    * - C3
      - At power-up the follower charges HOLD towards VDD before the driver is
        biased, and the integrator then drives VCTRL far past balance.

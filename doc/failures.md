@@ -41,3 +41,22 @@ landed on the servo's Ccomp and left DRIVE 1 V below VCM for over a millisecond
 at typical. The servo now drives OUT through an NMOS follower (with a matched
 follower on the replica side), and Rb is 200 kOhm, so DRIVE's DC is within
 15 mV of VCM by 48 us at slow.
+
+## Start-up gain below one at the slow corner
+
+With Cf = 7.5 pF (1.5 Ad C0) the slow corner never started: VCTRL went to
+its top and the oscillation decayed. The residual feedback capacitance
+Cf - Ad C0 lags the TIA by up to 45 degrees at the largest Rf, and the same
+residual cuts the op-amp's feedback factor to about 0.25, so the op-amp adds
+another 20 to 25 degrees. With the driver's own 13 degrees the loop crossed
+zero phase with a gain near 1. The driver now cancels C0 with an inverted
+half-scale copy of DRIVE into 2 pF on SENSE (a source bypass keeps the copy in
+phase to a few MHz), Cf is 3 pF, and the loop gain at zero phase with the
+triode off is 1.4 to 1.7 at slow and fast and 2.3 at typical.
+
+## Second harmonic of 17% on DRIVE at 500 mV
+
+The triode's gate sat at a fixed VCTRL, so the Vds-squared term of its current
+gave the TIA output -16 dBc of HD2 at 500 mV. Two 1 pF capacitors now tie the
+gate to both ends of the triode, so at 1 MHz the gate follows their mean and
+the term cancels to the extent the gate follows (about 77%).

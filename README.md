@@ -1,0 +1,131 @@
+# Crovane
+
+Crovane is the sustaining amplifier and amplitude control of a 1 MHz MEMS
+reference oscillator on IHP SG13G2, built from sg13_hv devices for a 3.0 to
+3.6 V supply and -40 to 105 C. The sense electrode feeds a two-stage Miller TIA
+whose feedback is a PMOS triode in parallel with a MIM capacitor. An inverting,
+resistively loaded common-source driver closes the loop on the drive electrode.
+A peak detector compares the drive amplitude with a setpoint from a resistor
+ladder (150 mV or 500 mV peak, picked by the RANGE pin), and a gm-C integrator
+moves the triode's gate until the two agree. The control is continuous, so the
+loop gain never snaps between extremes as it does with a comparator and an RC
+filter.
+
+```
+            +----------------- resonator (bench) ------------------+
+            |  Rm 40k, Lm 1.27 H, Cm 19.9 fF, C0 1 pF, pads 2 pF    |
+          SENSE <------------- C0 cancellation (2 pF) --------+   DRIVE
+            |                                                 |     ^
+        +---v---+  TIAOUT  +--------------------+  gate   +--------+ |
+  VTIA->|  tia  |--------->| driver (Cc, Rb,    |<--------| servo  |<+ low-passed
+        +---^---+          | RD, RS, inverter)  |         +---^----+ |
+            | VCTRL        +--------------------+             | VCM  |
+      +-----+------+   HOLD, REPL   +----------+              |      |
+      | integrator |<---------------| detector |<-------------+------+
+      +------------+                +----^-----+   VSET       |
+                                         |                    |
+   REF (2.0 V through 1 kOhm) --> ladder (rppd, RANGE mux) --> VTIA, VCM, VSET
+   bias (beta multiplier with start-up) --> IB_TIA, IB_SERVO, IB_DET, IB_INT
+```
+
+## Blocks
+
+One block a file in `cells/`, each a hand-written SPICE subcircuit with the
+reasons for its sizes beside the devices. `cells/crovane.spice` wires them.
+
+| Cell | Function | Ports |
+|---|---|---|
+| crovane | top level | VDD VSS REF RANGE SENSE DRIVE |
+| crovane_tia | two-stage Miller op-amp, triode Rf with a 50 kOhm rppd bound, 3 pF Cf, gate bootstrap | VDD VSS IN OUT FB VTIA VCTRL IBIAS |
+| crovane_driver | degenerated NMOS common source into 12 kOhm of rppd, Cc and Rb on the gate, C0 cancellation | VDD VSS IN BIAS OUT CANCEL |
+| crovane_servo | 5T OTA DC servo with low-pass and a buffered output, Ccomp returned to a replica preset | VDD VSS DRIVE VCM OUT IBIAS |
+| crovane_detector | NMOS peak follower, 2 pF hold, bleed, replica at K times the hold current, HOLD clamp | VDD VSS DRIVE VSET RANGE HOLD REPL IBIAS |
+| crovane_integrator | PMOS-input 5T OTA into 8 MOhm and 15 pF, returned to the triode's turn-on edge | VDD VSS INP INN OUT VTIA RANGE IBIAS |
+| crovane_bias | self-cascoded beta multiplier with start-up | VDD VSS IB_TIA IB_SERVO IB_DET IB_INT |
+| crovane_ladder | 40-unit rppd ladder, RANGE inverter and transmission-gate mux | VDD VSS REF RANGE VTIA VCM VSET |
+
+RANGE is a static CMOS input: low selects 150 mV, high selects 500 mV. FB is
+joined to OUT at the top level and is brought out so that a testbench can
+open the op-amp loop. CANCEL is joined to SENSE.
+
+## Results
+
+Every figure below comes from `signoff run signoff/crovane.toml` on the
+schematic (no layout is drawn yet), at tt (3.3 V, 27 C), slow (ss, wcs
+passives, 3.0 V, -40 C) and fast (ff, bcs passives, 3.6 V, 105 C). The
+mismatch row is 30 fixed-seed samples at tt.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Amplitude error, 150 mV range | +-10% | -2.0% | -1.1% | -5.7% |
+| Amplitude error, 500 mV range | +-10% | -5.6% | -2.4% | -5.8% |
+| Settling from the supply ramp, 150 mV | 600 us | 383 us | 371 us | 302 us |
+| Settling from the supply ramp, 500 mV | 600 us | 380 us | 588 us | 282 us |
+| Amplitude change, 3.0 to 3.6 V | 3% | 0.36% | | |
+| VCTRL move in 100 us, 20% step up | 5 mV | 88 mV | 119 mV | 74 mV |
+| VCTRL move in 100 us, 20% step down | 5 mV | 98 mV | 145 mV | 75 mV |
+| TIA phase margin, worst over VCTRL | 55 deg | 64.6 deg | 69.5 deg | 59.5 deg |
+| Servo phase margin | 45 deg | 83.7 deg | 79.2 deg | 86.9 deg |
+| Bias start-up | 20 us | 2.3 us | 2.4 us | 2.1 us |
+| Transimpedance tuning at 1 MHz | 20 dB | | 27.6 dB | |
+| VDD current, 500 mV range | 300 uA | 263 uA | | |
+| Setpoint error sigma, 150 mV range | 3% | 2.84% | | |
+| Model against transistors | 5% | not built | | |
+| TIA HD2, 500 mV range (stretch) | -40 dBc | -21.8 dBc | -20.5 dBc | -22.7 dBc |
+| TIA HD3, 500 mV range (stretch) | -40 dBc | -41.1 dBc | -40.4 dBc | -41.2 dBc |
+
+The same run printed these design figures beside the rows.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Oscillation frequency against fs, 150 mV | -0.26% | -0.30% | -0.22% |
+| DRIVE second harmonic, 500 mV | 8.8% | 10.2% | 8.0% |
+| Positive excursion and half peak-to-peak, 500 mV | 500 / 473 mV | 521 / 491 mV | 497 / 471 mV |
+| Feedthrough loop gain, motional branch removed | 0.41 | 0.30 | 0.45 |
+| Oscillator loop phase at fs, triode off | -52 deg | -68 deg | -24 deg |
+| DRIVE DC within 15 mV of VCM after the ramp | 42 us | 47 us | 10 us |
+| VDD current, 500 mV range | 263 uA | 213 uA | 329 uA |
+
+The VDD current row is stated at typical only. At the fast corner the driver's
+rppd load alone takes (VDD - 1.3 V) / 12 kOhm, so the whole IP draws 329 uA
+there. The second harmonic on DRIVE is 8 to 10% at 500 mV because the triode
+still bends the TIA output. The amplitude is taken as the fundamental, so this
+does not move the amplitude rows, but the plan's target of 2% is not met.
+
+## Running it
+
+The machine needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`
+and the `signoff` command, which this project relies on as its sign-off tool.
+Only a run whose last line reads SIGNOFF PASS is signed off. With the model,
+the layout and the planted faults still open, a whole run ends in SIGNOFF OPEN.
+
+```
+make setup && make loop     # Python packages, then the 150 mV loop at typical
+make test                   # the measurement tests (pytest)
+```
+
+`make loop` prints the amplitude error, the settling time and the supply
+current of the 150 mV loop at typical. `make signoff` runs every row at every
+corner, and `make vstep` steps VDD in the settled loop (recorded in
+`doc/vstep.md`). `.ci/run` installs the Python packages into `build/venv`,
+runs `python3 -m pytest -q`, then `signoff run` on each configuration in
+`signoff/`, and prints `signoff/pending`. A whole CI run took 9 minutes on
+this 8-core machine.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | the circuit, one subcircuit a file |
+| benches | ngspice testbenches, one a row group, and the bench resonator |
+| meas | measurement scripts that the benches call after ngspice (numpy, scipy) |
+| tests | pytest tests of `meas`, with their small inputs in `tests/cases` |
+| signoff | the locked limits, the configuration and the pending list |
+| doc | design review, design failures, supply step record |
+
+## Open items
+
+`signoff/pending` lists what is not met or not built: the Verilog-A model and
+its agreement row, the drawn and extracted core, the planted faults, the runs
+at the crossings of the specification's ranges, the setpoint step after
+settling and the datasheet.
