@@ -14,7 +14,8 @@ $(VENV)/.done: requirements.txt
 
 # 150 mV loop at the typical corner: amplitude error, settling time, supply current
 loop: setup
-	signoff sim $(CONFIG) loop150 --corner tt | grep -E '^(amp_err_pct|fund_mv|settle_us|idd_ua) '
+	signoff sim $(CONFIG) loop150 --corner tt --out build/loop | head -1 | tr ',' '\n' \
+	  | grep -E 'amp_err_pct|fund_mv|settle_us|idd_ua' | sed 's/^.*: //; s/^ *//'
 
 test: setup
 	python3 -m pytest -q
@@ -25,11 +26,15 @@ signoff: setup
 # VDD stepped 3.0 -> 3.6 -> 3.0 V in the settled 150 mV loop; too long for CI
 vstep: setup
 	mkdir -p build
-	signoff sim $(CONFIG) vstep --corner tt > build/vstep.txt
+	signoff sim $(CONFIG) vstep --corner tt --out build/vstep > build/vstep.txt
 	{ echo "# VDD step in the 150 mV loop"; echo; \
 	  echo "Written by make vstep from the schematic at the typical corner (bench vstep, ngspice)."; \
 	  echo "Steps: 3.0 to 3.6 V at 500 us, back to 3.0 V at 800 us, 1 us edges."; echo; \
-	  echo '```'; grep -E '^(dev|resettle)[0-9]_' build/vstep.txt; echo '```'; } > doc/vstep.md
+	  echo '```'; head -1 build/vstep.txt | sed 's/^[^:]*: //' | tr ',' '\n' | sed 's/^ *//'; echo '```'; echo; \
+	  echo "dev is the largest change of the one-cycle fundamental of DRIVE after each step, against"; \
+	  echo "the 20 cycles before it. The driver's load returns to VDD, so DRIVE's DC steps with VDD"; \
+	  echo "until the servo pulls it back, and the cycle that holds that step is counted in full."; \
+	  echo "resettle is the time to come back within 3% and stay."; } > doc/vstep.md
 	cat doc/vstep.md
 
 clean:

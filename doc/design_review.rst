@@ -73,7 +73,9 @@ column means the check exists but its figure is still on the pending list.
      - Degrades margin
      - Cint and Rz return to EDGE, a copy of the triode's turn-on edge taken
        from VTIA, so VDD never reaches the triode's gate.
-     - make vstep (outside CI), recorded in doc/vstep.md
+     - make vstep (outside CI), recorded in doc/vstep.md: back within 3% of
+       the amplitude 67 us after a 0.6 V step up and 163 us after the step
+       down, typical corner, schematic
    * - R9
      - olstep with the loop open starts VCTRL at a rail.
      - Breaks step_response_down
@@ -133,3 +135,13 @@ column means the check exists but its figure is still on the pending list.
      - The feedback network returns at a port FB of its own, joined to OUT at
        the top level, so tia_loop opens the loop between them.
      - tia_loop
+   * - R14
+     - A 0.6 V supply step moves DRIVE's DC by about 0.25 V for a few
+       microseconds, because RD returns to VDD. The detector reads the DC step
+       as amplitude, so VCTRL dips by about 0.1 V and the amplitude dips
+       by about 40% before it recovers.
+     - Degrades margin, open
+     - None yet. The settled amplitude moves by only 0.36% from 3.0 to 3.6 V,
+       which is the row; a faster servo or an RD returned to a regulated node
+       would cut the transient.
+     - make vstep, doc/vstep.md

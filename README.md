@@ -86,7 +86,9 @@ The same run printed these design figures beside the rows.
 | DRIVE DC within 15 mV of VCM after the ramp | 42 us | 47 us | 10 us |
 | VDD current, 500 mV range | 263 uA | 213 uA | 329 uA |
 
-The VDD current row is stated at typical only. At the fast corner the driver's
+The servo bench feeds the driver's input from a 2.0 V bench source through
+1 kOhm, standing for the TIA output, with a 100 mV, 1 MHz tone on it; the loop
+benches run the real TIA. The VDD current row is stated at typical only. At the fast corner the driver's
 rppd load alone takes (VDD - 1.3 V) / 12 kOhm, so the whole IP draws 329 uA
 there. The second harmonic on DRIVE is 8 to 10% at 500 mV because the triode
 still bends the TIA output. The amplitude is taken as the fundamental, so this

@@ -51,12 +51,18 @@ residual cuts the op-amp's feedback factor to about 0.25, so the op-amp adds
 another 20 to 25 degrees. With the driver's own 13 degrees the loop crossed
 zero phase with a gain near 1. The driver now cancels C0 with an inverted
 half-scale copy of DRIVE into 2 pF on SENSE (a source bypass keeps the copy in
-phase to a few MHz), Cf is 3 pF, and the loop gain at zero phase with the
-triode off is 1.4 to 1.7 at slow and fast and 2.3 at typical.
+phase to a few MHz), Cf is 3 pF, and the loop gain at zero phase with
+VCTRL at 1.4 V is 1.4 at slow, 1.7 at fast and 2.1 at typical (tia_loop in
+the signoff run). That is still short of the planned excess gain of 3. The
+loops start in time because the supply ramp leaves DRIVE ringing at several
+hundred millivolts, not a few millivolts, so the envelope has little to grow;
+a start from a small kick would take longer at slow.
 
 ## Second harmonic of 17% on DRIVE at 500 mV
 
 The triode's gate sat at a fixed VCTRL, so the Vds-squared term of its current
 gave the TIA output -16 dBc of HD2 at 500 mV. Two 1 pF capacitors now tie the
 gate to both ends of the triode, so at 1 MHz the gate follows their mean and
-the term cancels to the extent the gate follows (about 77%).
+the term cancels to the extent the gate follows (an estimated three quarters,
+from about 0.3 pF of other capacitance on VCTRL). HD2 on DRIVE fell to 8 to
+10%, which is still above the plan's 2%.
