@@ -53,10 +53,10 @@ zero phase with a gain near 1. The driver now cancels C0 with an inverted
 half-scale copy of DRIVE into 2 pF on SENSE (a source bypass keeps the copy in
 phase to a few MHz), Cf is 3 pF, and the loop gain at zero phase with
 VCTRL at 1.4 V is 1.4 at slow, 1.7 at fast and 2.1 at typical (tia_loop in
-the signoff run). That is still short of the planned excess gain of 3. The
-loops start in time because the supply ramp leaves DRIVE ringing at several
-hundred millivolts, not a few millivolts, so the envelope has little to grow;
-a start from a small kick would take longer at slow.
+the signoff run). That is still short of the planned excess gain of 3. In
+the slow loop run TIAOUT already carries about 12 mV (DRIVE about 60 mV) 12 us
+after the supply ramp, so the envelope starts large; a start from a small kick
+has not been run and would take longer.
 
 ## Second harmonic of 17% on DRIVE at 500 mV
 
