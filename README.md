@@ -111,7 +111,7 @@ current of the 150 mV loop at typical. `make signoff` runs every row at every
 corner, and `make vstep` steps VDD in the settled loop (recorded in
 `doc/vstep.md`). `.ci/run` installs the Python packages into `build/venv`,
 runs `python3 -m pytest -q`, then `signoff run` on each configuration in
-`signoff/`, and prints `signoff/pending`. A whole CI run took 9 minutes on
+`signoff/`, and prints `signoff/pending`. A whole CI run in a fresh clone took 7.4 minutes (445 s) on
 this 8-core machine.
 
 ## Layout of the repository
