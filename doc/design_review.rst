@@ -5,6 +5,8 @@ The plan was reviewed by reading before any circuit was drawn, and a second
 reading added three start-up and budget cases. This table keeps every finding
 that held, what we did about it and where it is checked. "Pending" in the last
 column means the check exists but its figure is still on the pending list.
+Figures are from the schematic, in the whole run of signoff/crovane.toml,
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +105,9 @@ column means the check exists but its figure is still on the pending list.
      - The driver is degenerated (gm RS of 2.6 to 4.4), so Ad is 4.7 to 5.3
        over corners and crossings, and with C0 cancelled the start-up gain no
        longer rests on Cf matching Ad.
-     - Driver gain over the crossings was run once outside CI; loop benches
-       at slow and fast
+     - Driver gain over the corners and crossings comes from a driver-only
+       deck run once outside the repository's benches; loop benches at slow
+       and fast
    * - C3
      - At power-up the follower charges HOLD towards VDD before the driver is
        biased, and the integrator then drives VCTRL far past balance.

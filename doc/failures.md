@@ -1,7 +1,9 @@
 # Design failures
 
 Each entry is a failure met while the first cut was simulated, with its cause
-and the fix that went in.
+and the fix that went in. The figures come from schematic runs made while the
+cells were built (single blocks or the whole loop at one corner); the final
+figures are in the README.
 
 ## VCTRL started below ground and the oscillation died
 
