@@ -14,8 +14,10 @@ $(VENV)/.done: requirements.txt
 
 # 150 mV loop at the typical corner: amplitude error, settling time, supply current
 loop: setup
-	signoff sim $(CONFIG) loop150 --corner tt --out build/loop | head -1 | tr ',' '\n' \
-	  | grep -E 'amp_err_pct|fund_mv|settle_us|idd_ua' | sed 's/^.*: //; s/^ *//'
+	mkdir -p build
+	signoff sim $(CONFIG) loop150 --corner tt --out build/loop > build/loop.txt
+	head -1 build/loop.txt | sed 's/^[^:]*: //' | tr ',' '\n' | sed 's/^ *//' \
+	  | grep -E '^(amp_err_pct|fund_mv|settle_us|idd_ua)='
 
 test: setup
 	python3 -m pytest -q

@@ -16,7 +16,7 @@ xrs source VSS VSS rppd w=1u l=24.5u b=0 m=5            $ 1.3 kOhm, Ad near 5
 
 * C0 cancellation. An inverted half-scale copy of DRIVE drives 2 pF into the
 * sense node, so the resonator's feedthrough current never reaches the TIA and
-* Cf is free to stay small. Gain is RD2 / (RS2 + 1/gm), 0.5 within a few percent.
+* Cf is free to stay small. Gain is RD2 / (RS2 + 1/gm), sized for 0.5.
 xmc inv OUT invs VSS sg13_hv_nmos w=5u l=1u
 xrs2 invs VSS VSS rppd w=1u l=77u b=0                  $ 20 kOhm, about 27 uA
 xrd2 VDD inv VSS rppd w=1u l=42u b=0                   $ 11 kOhm

@@ -21,7 +21,7 @@ xm4 integrator mirror VDD VDD sg13_hv_pmos w=3u l=3u
 * Ccomp returns to PRESET rather than VSS, so the integrator starts at the replica's gate voltage and only integrates the residual.
 xccomp integrator preset cap_cmim w=115u l=115u
 
-* The driver bias is buffered because at power-up Cc must take about 10 pC through Rb, which would otherwise land on Ccomp and need a millisecond of servo slewing to undo.
+* The driver bias is buffered because at power-up Cc must take about 9 pC through Rb, which would otherwise land on Ccomp and need a millisecond of servo slewing to undo.
 xmo VDD integrator OUT VSS sg13_hv_nmos w=4u l=1u m=5
 xcw OUT VSS cparasitic c=30f                                  $ BIAS route to the driver
 
