@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/crovane.toml
 
-.PHONY: setup loop test signoff vstep clean
+.PHONY: setup loop test signoff vstep crossings clean
 
 setup: $(VENV)/.done
 
@@ -14,6 +14,8 @@ $(VENV)/.done: requirements.txt
 
 # 150 mV loop at the typical corner: amplitude error, settling time, supply current
 loop: setup
+	@echo "Simulating the whole 150 mV loop at 3.3 V and 27 C for 900 us on the schematic (ngspice, one thread)."
+	@echo "This takes about 3 minutes; the figures follow."
 	mkdir -p build
 	signoff sim $(CONFIG) loop150 --corner tt --out build/loop > build/loop.txt
 	head -1 build/loop.txt | sed 's/^[^:]*: //' | tr ',' '\n' | sed 's/^ *//' \
@@ -38,6 +40,23 @@ vstep: setup
 	  echo "until the servo pulls it back, and the cycle that holds that step is counted in full."; \
 	  echo "resettle is the time to come back within 3% and stay."; } > doc/vstep.md
 	cat doc/vstep.md
+
+# Each block's shortest bench at the four crossings of the specification's
+# ranges, then both loops at the two supply crossings; too long for CI
+CROSSINGS := slow_hi,fast_lo,ss_bcs,ff_wcs
+crossings: setup
+	@echo "Block benches at four crossing corners, then both loops at two: about 15 minutes on 8 cores."
+	mkdir -p build
+	signoff sim benches/crossings.toml bias tia_loop tia_ac servo_loop olstep setpoint \
+	  --corner $(CROSSINGS) -j 8 --out build/crossings > build/crossings.txt
+	signoff sim benches/crossings.toml loop150 loop500 --corner slow_hi,fast_lo -j 4 \
+	  --out build/crossings_loop > build/crossings_loop.txt
+	{ echo "# Crossings"; echo; \
+	  echo "Written by make crossings from the schematic (ngspice through signoff sim, benches/crossings.toml)."; \
+	  echo "Corners: slow_hi (ss, wcs, -40 C, 3.6 V), fast_lo (ff, bcs, 105 C, 3.0 V),"; \
+	  echo "ss_bcs (ss, bcs, -40 C, 3.0 V) and ff_wcs (ff, wcs, 105 C, 3.6 V). Rows are the locked limits."; echo; \
+	  echo '```'; grep -h -v '^Not a sign-off' build/crossings.txt build/crossings_loop.txt; echo '```'; } > doc/crossings.md
+	cat doc/crossings.md
 
 clean:
 	rm -rf build spec

@@ -1,11 +1,12 @@
 * Crovane closed loop, 500 mV range, from the supply ramp
 .include ../cells/crovane.spice
 .include resonator.spice
+.param ramp=1u
 
-* supply and reference ramp together; RANGE high
-vsup vsrc 0 pwl(0 0 1u {vdd})
+* supply and reference ramp together, 1 us unless a row sets ramp; RANGE high
+vsup vsrc 0 pwl(0 0 {ramp} {vdd})
 rsup vsrc vdd 1
-vref refsrc 0 pwl(0 0 1u 2.0)
+vref refsrc 0 pwl(0 0 {ramp} 2.0)
 rref refsrc ref 1k
 rrange vsrc range 1k
 

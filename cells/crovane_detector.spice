@@ -32,15 +32,15 @@ xmk2 REPL IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
 xmk3 REPL IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
 xmk4 REPL IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
 xmk5 REPL IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
-xmk6 REPL IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
 
-* five more units on the 500 mV range
+* six more units on the 500 mV range
 xmsw REPL RANGE kx VSS sg13_hv_nmos w=4u l=1u
 xmk7 kx IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
 xmk8 kx IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
 xmk9 kx IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
 xmk10 kx IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
 xmk11 kx IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
+xmk12 kx IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
 
 * HOLD clamp. Until the servo has pulled DRIVE down from VDD at power-up,
 * the follower charges HOLD far above REPL. The clamp copies REPL less a

@@ -6,7 +6,11 @@
 xr1 REF tap39 VSS rppd w=1u l=19u b=0
 xr2 tap39 tap38 VSS rppd w=1u l=19u b=0
 xr3 tap38 tap37 VSS rppd w=1u l=19u b=0
-xr4 tap37 tap36 VSS rppd w=1u l=19u b=0
+* The 500 mV tap sits half a unit above tap 36, because DRIVE's second
+* harmonic lifts the positive peak that the detector reads about 5% above
+* the fundamental at that level.
+xr4a tap37 set500 VSS rppd w=1u l=9.5u b=0
+xr4b set500 tap36 VSS rppd w=1u l=9.5u b=0
 xr5 tap36 tap35 VSS rppd w=1u l=19u b=0
 xr6 tap35 tap34 VSS rppd w=1u l=19u b=0
 xr7 tap34 tap33 VSS rppd w=1u l=19u b=0
@@ -57,9 +61,9 @@ xm2 range_b RANGE VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 xm3 tap29 range_b VSET VSS sg13_hv_nmos w=1u l=0.5u ng=1
 xm4 tap29 RANGE VSET VDD sg13_hv_pmos w=2u l=0.5u ng=1
 
-* tap 36 when RANGE is high
-xm5 tap36 RANGE VSET VSS sg13_hv_nmos w=1u l=0.5u ng=1
-xm6 tap36 range_b VSET VDD sg13_hv_pmos w=2u l=0.5u ng=1
+* tap 36.5 when RANGE is high
+xm5 set500 RANGE VSET VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xm6 set500 range_b VSET VDD sg13_hv_pmos w=2u l=0.5u ng=1
 
 * decoupling
 xc1 VTIA VSS cap_cmim w=58u l=58u

@@ -9,6 +9,7 @@ from meas import MeasureError, Parser, note, run, wave
 MIN_CYCLES = 25
 LAST_CYCLES = 20
 BAND = 0.10
+MEDIAN_CYCLES = 5
 
 
 def find_cycles(t, drive, fs):
@@ -43,6 +44,19 @@ def settle_time(edges, amplitudes, setpoint):
     return edges[outside[-1] + 1], outside[-1] < len(amplitudes) - 1
 
 
+def overshoot(amplitudes, setpoint):
+    """Largest envelope over the setpoint in %, from the envelope's first rise through it."""
+    # The envelope is the running median of MEDIAN_CYCLES cycle amplitudes, because the supply
+    # ramp and the power-up of the servo leave single cycles that read far above the setpoint.
+    if len(amplitudes) < MEDIAN_CYCLES + 1:
+        raise MeasureError(f"{len(amplitudes)} cycle amplitudes, at least {MEDIAN_CYCLES + 1} needed for the overshoot")
+    windows = np.lib.stride_tricks.sliding_window_view(amplitudes, MEDIAN_CYCLES)
+    envelope = np.median(windows, axis=1)
+    rises = np.nonzero((envelope[:-1] < setpoint) & (envelope[1:] >= setpoint))[0]
+    first = rises[0] + 1 if rises.size else 0
+    return 100 * (envelope[first:].max() - setpoint) / setpoint
+
+
 def measure(argv):
     parser = Parser(prog="meas.loop", description="Closed-loop oscillator figures from a transient table.")
     parser.add_argument("data")
@@ -51,12 +65,15 @@ def measure(argv):
     parser.add_argument("--drive", default="v(drive)")
     parser.add_argument("--tia", default="v(tiaout)")
     parser.add_argument("--supply", default="i(vsup)")
+    parser.add_argument("--ramp", type=float, default=0.0, help="end of the supply ramp in s; settle_us counts from it")
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--harmonics", action="store_true", help="add TIA output HD2 and HD3")
     mode.add_argument("--short", action="store_true", help="err_pct and fund_mv only, for a run started near balance")
     args = parser.parse_args(argv)
     if args.setpoint <= 0 or args.fs <= 0:
         raise MeasureError("--setpoint and --fs must be positive")
+    if args.ramp < 0:
+        raise MeasureError("--ramp must not be negative")
 
     names = [args.drive]
     if not args.short:
@@ -79,7 +96,8 @@ def measure(argv):
     recent = np.concatenate((np.interp([start, stop], t, drive), drive[inside]))
     frequency = LAST_CYCLES / (stop - start)
 
-    settle, settled = settle_time(edges, cycle_amplitudes(t, drive, edges), args.setpoint)
+    amplitudes = cycle_amplitudes(t, drive, edges)
+    settle, settled = settle_time(edges, amplitudes, args.setpoint)
     if not settled:
         settle = t[-1]
         note(f"the drive amplitude had not settled within {BAND:.0%} of the setpoint by the end of the data, "
@@ -91,7 +109,8 @@ def measure(argv):
         ("drive_hd2_pct", 100 * levels[2] / levels[1]),
         ("osc_freq_hz", frequency),
         ("freq_err_pct", 100 * (frequency - args.fs) / args.fs),
-        ("settle_us", 1e6 * settle),
+        ("settle_us", 1e6 * (max(settle, args.ramp) - args.ramp)),
+        ("overshoot_pct", overshoot(amplitudes, args.setpoint)),
         ("idd_ua", -1e6 * wave.mean_between(t, columns[args.supply], start, stop)),
     ]
 

@@ -38,7 +38,7 @@ def test_loop_steady_figures(steady, call):
     code, figures, err = call(loop, steady, "--setpoint", SETPOINT)
     assert code == 0, err
     assert list(figures) == ["amp_err_pct", "fund_mv", "pos_exc_mv", "half_pp_mv", "drive_hd2_pct",
-                             "osc_freq_hz", "freq_err_pct", "settle_us", "idd_ua"]
+                             "osc_freq_hz", "freq_err_pct", "settle_us", "overshoot_pct", "idd_ua"]
     assert figures["amp_err_pct"] == pytest.approx(4.0, abs=0.01)
     assert figures["fund_mv"] == pytest.approx(156.0, abs=0.02)
     assert figures["pos_exc_mv"] == pytest.approx(156.0 * 1.03, abs=0.02)
@@ -114,6 +114,48 @@ def test_loop_not_settled_prints_the_end_time(time_grid, write_table, call):
     assert "not settled" in err
 
 
+def test_loop_overshoot_of_a_known_envelope(time_grid, write_table, call):
+    # Rises through the setpoint, peaks 30% over it at 60 us, then decays back
+    def envelope(t):
+        return SETPOINT * (1 + 0.3 * np.exp(-((t - 60e-6) / 30e-6) ** 2) - 0.6 * np.exp(-t / 4e-6))
+    path = envelope_run(time_grid, write_table, envelope, stop=120e-6)
+    code, figures, err = call(loop, path, "--setpoint", SETPOINT)
+    assert code == 0, err
+    assert figures["overshoot_pct"] == pytest.approx(30.0, abs=0.3)
+
+
+def test_loop_overshoot_skips_single_cycles(time_grid, write_table, call):
+    # Two lone cycles at three times the setpoint, as the supply ramp leaves them, then a rise to 10% over
+    def envelope(t):
+        lone = (t < 2e-6) | ((t > 9e-6) & (t < 10e-6))
+        return np.where(lone, 3 * SETPOINT, SETPOINT * (1.1 - 0.8 * np.exp(-t / 10e-6)))
+    path = envelope_run(time_grid, write_table, envelope)
+    _, figures, _ = call(loop, path, "--setpoint", SETPOINT)
+    assert figures["overshoot_pct"] == pytest.approx(10.0, abs=0.1)
+
+
+def test_loop_settle_counts_from_the_ramp(time_grid, write_table, call):
+    tau = 46e-6 / np.log(10)
+    path = envelope_run(time_grid, write_table, lambda t: SETPOINT * (1 - np.exp(-t / tau)))
+    code, figures, _ = call(loop, path, "--setpoint", SETPOINT, "--ramp", 20e-6)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(26.0, abs=0.05)
+
+
+@pytest.mark.parametrize("peaks", [(1.3, 1.1), (1.1, 1.3)])
+def test_overshoot_takes_the_larger_peak_in_either_order(peaks):
+    amplitudes = SETPOINT * np.repeat([0.5, 0.9, peaks[0], 0.95, peaks[1], 1.0, 1.0], 6)
+    assert loop.overshoot(amplitudes, SETPOINT) == pytest.approx(30.0)
+
+
+def test_overshoot_of_runs_that_never_cross():
+    # From above it counts from the start; from below the figure is negative
+    assert loop.overshoot(SETPOINT * np.repeat([1.2, 1.1, 1.0], 6), SETPOINT) == pytest.approx(20.0)
+    assert loop.overshoot(SETPOINT * np.repeat([0.2, 0.5, 0.8, 0.9], 6), SETPOINT) == pytest.approx(-10.0)
+    with pytest.raises(MeasureError, match="at least 6 needed"):
+        loop.overshoot(SETPOINT * np.ones(5), SETPOINT)
+
+
 def test_settle_time_picks_the_end_of_the_last_cycle_outside():
     edges = np.arange(6.0)
     amplitudes = np.array([0.5, 0.95, 1.2, 1.05, 0.98])
@@ -179,6 +221,7 @@ def test_loop_missing_column(time_grid, write_table, call, extra, missing):
     (["--setpoint", "0"], "must be positive"),
     (["--setpoint", "x"], "invalid float"),
     (["--setpoint", "0.15", "--short", "--harmonics"], "not allowed with"),
+    (["--setpoint", "0.15", "--ramp=-1e-6"], "must not be negative"),
     ([], "--setpoint"),
 ])
 def test_loop_bad_arguments(steady, call, args, message):
@@ -192,7 +235,7 @@ def test_loop_cli_from_the_project_root(steady, run_module):
     code, figures, err = run_module("loop", steady, "--setpoint", SETPOINT, "--harmonics")
     assert code == 0, err
     assert figures["fund_mv"] == pytest.approx(156.0, abs=0.02)
-    assert len(figures) == 11
+    assert len(figures) == 12
 
 
 @pytest.mark.parametrize("name", ["garbled.txt", "empty.txt", "header_only.txt", "no_such_file.dat"])

@@ -1,0 +1,75 @@
+"""Amplitude loop response to setpoint steps of the settled loop."""
+
+import sys
+
+import numpy as np
+
+from meas import MeasureError, Parser, loop, run, wave
+from meas.vstep import parse_steps
+
+REFERENCE_CYCLES = 20
+SMOOTH_CYCLES = 5
+
+
+def smoothed(amplitudes):
+    """Running mean over SMOOTH_CYCLES cycles, so hold ripple does not read as overshoot."""
+    if len(amplitudes) < SMOOTH_CYCLES:
+        raise MeasureError(f"{len(amplitudes)} cycles, fewer than the {SMOOTH_CYCLES} that one mean takes")
+    return np.convolve(amplitudes, np.ones(SMOOTH_CYCLES) / SMOOTH_CYCLES, mode="valid")
+
+
+def step_response(ends, amplitudes, step_at, until):
+    """Step size in % of the level before, and overshoot in % of the step, between step_at and until."""
+    before = np.nonzero(ends <= step_at)[0]
+    after = np.nonzero((ends > step_at) & (ends <= until))[0]
+    for count, where in ((len(before), "before"), (len(after), "after")):
+        if count < REFERENCE_CYCLES:
+            raise MeasureError(f"{count} whole cycles {where} the step at {step_at:.4g} s, "
+                               f"{REFERENCE_CYCLES} needed")
+    start = amplitudes[before[-REFERENCE_CYCLES:]].mean()
+    final = amplitudes[after[-REFERENCE_CYCLES:]].mean()
+    step = final - start
+    if step == 0:
+        raise MeasureError(f"the amplitude did not move at the step at {step_at:.4g} s")
+
+    # Excursion past the final level, in the step's own direction
+    beyond = np.sign(step) * (smoothed(amplitudes[after]) - final)
+    return 100 * step / start, 100 * max(beyond.max(), 0.0) / abs(step)
+
+
+def measure(argv):
+    parser = Parser(prog="meas.step", description="Overshoot of the amplitude after setpoint steps.")
+    parser.add_argument("data")
+    parser.add_argument("--steps", required=True, help="step times in s, as T1,T2")
+    parser.add_argument("--drive", default="v(drive)")
+    parser.add_argument("--fs", type=float, default=1e6, help="nominal oscillation frequency in Hz")
+    parser.add_argument("--prefix", default="", help="put before every figure name")
+    args = parser.parse_args(argv)
+    steps = parse_steps(args.steps)
+    if args.fs <= 0:
+        raise MeasureError("--fs must be positive")
+
+    t, columns = wave.read_real(args.data, [args.drive])
+    drive = columns[args.drive]
+    if not (t[0] < steps[0] and steps[-1] < t[-1]):
+        raise MeasureError(f"steps outside the data, {t[0]:.4g} to {t[-1]:.4g} s")
+    edges = wave.cycle_edges(t, drive, 1 / args.fs)
+    if len(edges) < 2:
+        raise MeasureError("no whole cycle of the drive")
+    amplitudes = loop.cycle_amplitudes(t, drive, edges)
+
+    figures = []
+    for index, step_at in enumerate(steps):
+        until = steps[index + 1] if index + 1 < len(steps) else t[-1]
+        size, overshoot = step_response(edges[1:], amplitudes, step_at, until)
+        figures += [(f"{args.prefix}step{index + 1}_pct", size), (f"{args.prefix}overshoot{index + 1}_pct", overshoot)]
+    worst = max(value for name, value in figures if "overshoot" in name)
+    return figures + [(f"{args.prefix}step_overshoot_pct", worst)]
+
+
+def main(argv=None):
+    return run("meas.step", measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
