@@ -68,3 +68,64 @@ gate to both ends of the triode, so at 1 MHz the gate follows their mean and
 the term cancels to the extent the gate follows (an estimated three quarters,
 from about 0.3 pF of other capacitance on VCTRL). HD2 on DRIVE fell to 8 to
 10%, which is still above the plan's 2%.
+
+## Overshoot of about twice the setpoint at start-up
+
+With Cint free to charge to VDD, VCTRL wound up to 1.6 to 1.85 V while the
+envelope grew, well past the triode's turn-on edge (EDGE, 1.28 to 1.59 V
+over corners), and the per-cycle amplitude peaked near twice the setpoint.
+A clamp that holds VCTRL near EDGE cut the peak at slow on the 500 mV range
+from 118% to 63% over the setpoint, but Cint still started 0.2 to 0.35 V
+above its balance level and the PI loop took it back at the integrator's
+slew. The integrator now also limits Cint about 0.1 V below EDGE, while VCTRL
+can still reach EDGE through Rz as long as the OTA is driven hard. VCTRL then
+falls towards Cint's level as the amplitude nears the setpoint, and the
+overshoot is 8 to 23% at every corner (loop runs of 900 us on the schematic).
+
+## A fast-attack pair that killed the start
+
+A second PMOS pair on HOLD and REPL, with 120 of its 200 nA sunk before a 1:10
+mirror onto Cint, drained Cint at up to 0.8 uA once HOLD was more than about
+14 mV above REPL. It cut the overshoot at slow on the 500 mV range to 24%, but
+at slow on the 150 mV range it drained Cint to ground 20 us after power-up and
+the oscillation died. HOLD is charged to about 0.95 V while the servo brings
+DRIVE down from its power-up level, and REPL only falls to 0.64 V once the
+detector's bias arrives. The HOLD clamp, whose gate is REPL less a PMOS Vgs,
+cannot follow there because that gate already sits at ground (4 mV at slow on
+the 150 mV range). The Cint limit above gave lower overshoot without the
+pair, so the pair was removed.
+
+## Clamp gates that lagged the start-up
+
+The first clamp devices were 2 um by 10 um and 40 um by 4 um on a 5 nA diode,
+so their shared gate slewed at a few mV/us and was still settling 40 us
+after the supply ramp. At the typical corner the clamps did nothing during
+the fastest start and the overshoot stayed at 36%. Short devices (L of 2 um)
+and a separate 40 nA diode for the Cint limit let both gates settle within a
+few microseconds.
+
+## Overshoot read from the supply ramp
+
+The first overshoot figure was the largest cycle amplitude after the first
+cycle that rose through the setpoint. The supply ramp and the servo's start
+leave single cycles at 200 to 360 mV on the 150 mV range, and one of them
+counted as the peak. The envelope is now the running median of five cycle
+amplitudes, so an isolated cycle drops out while a real overshoot, tens of
+cycles wide, is kept.
+
+## A setpoint step that moved VCM too
+
+The first setpoint-step bench pushed a current into VSET through 1 MOhm. The
+current flows down the ladder, so VCM rose by 5.3 mV for a 6.4 mV rise of
+VSET and the amplitude moved by only 1%. The bench now feeds tap 29 (or the
+500 mV tap) and draws a matching current out of VCM, so only VSET moves.
+
+## Systematic error from the Cint limit
+
+The Cint limit leaks a few hundred pA at the balance points, and on the
+500 mV range the degenerated OTA needs several mV of error to supply it. With
+the limit device at 2.6 um the settled amplitude at slow on the 500 mV range
+fell from -2.4% to -6.4%. The device is now 1.3 um wide, the 150 mV range
+runs five K units instead of six (which lifts its error by about 3%), and the
+500 mV setpoint sits half a unit higher, because the second harmonic on DRIVE
+lifts the positive peak about 5% above the fundamental there.
