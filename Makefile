@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/crovane.toml
 
-.PHONY: setup loop test signoff vstep clean
+.PHONY: setup loop test signoff vstep layout clean
 
 setup: $(VENV)/.done
 
@@ -41,3 +41,15 @@ vstep: setup
 
 clean:
 	rm -rf build spec
+
+# Drawn blocks: Magic from the kit's generators, then the resistor layers Magic leaves out
+LAYOUT_BLOCKS := tia
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: setup
+	rm -f build/layout/*.gds
+	CROVANE_BLOCKS="$(LAYOUT_BLOCKS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1
+	for block in $(LAYOUT_BLOCKS); do \
+	  python3 layout/fix_gds.py build/layout/crovane_$$block.magic.gds build/layout/crovane_$$block.gds || exit 1; \
+	done

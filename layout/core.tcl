@@ -1,0 +1,180 @@
+# Crovane layout: draws each block named in CROVANE_BLOCKS, then saves its .mag and GDS in build/layout
+
+# Coordinates stay on the 5 nm grid
+proc snap {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+# Placement
+# Every instance is moved so that its bounding box starts at (x, y); its
+# terminals are then found from the generator's own labels.
+proc place {name device parameters x y} {
+    global offset fingers
+    set fingers($name) [expr {[dict exists $parameters nf] ? [dict get $parameters nf] : 1}]
+    box values 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$parameters
+    set top [cellname list window]
+    load [instance list celldef $name]
+    select top cell
+    set inner [box values]
+    load $top
+    select cell $name
+    move to $x $y
+    set outer [box values]
+    set offset($name) [list [expr {[lindex $outer 0] - [lindex $inner 0]}] [expr {[lindex $outer 1] - [lindex $inner 1]}]]
+    select clear
+    return $outer
+}
+
+# Move an instance by (dx, dy)
+proc nudge {name dx dy} {
+    global offset
+    lassign [bounds $name] x0 y0
+    select cell $name
+    move to [expr {$x0 + $dx}] [expr {$y0 + $dy}]
+    select clear
+    lassign $offset($name) ox oy
+    set offset($name) [list [expr {$ox + $dx}] [expr {$oy + $dy}]]
+}
+
+proc terminal {name label} {
+    global offset
+    set top [cellname list window]
+    load [instance list celldef $name]
+    select top cell
+    findlabel $label
+    set spot [box values]
+    load $top
+    lassign $offset($name) dx dy
+    return [list [snap [expr {[lindex $spot 0] + $dx}]] [snap [expr {[lindex $spot 1] + $dy}]]]
+}
+
+proc bounds {name} {
+    select cell $name
+    set b [box values]
+    select clear
+    return $b
+}
+
+# Source and drain strips of a MOS instance, left to right
+proc strips {name} {
+    global fingers
+    set many [expr {$fingers($name) > 1}]
+    set first [lindex [terminal $name [expr {$many ? "D0" : "D"}]] 0]
+    set pitch [expr {[lindex [terminal $name [expr {$many ? "S1" : "S"}]] 0] - $first}]
+    set xs {}
+    for {set k 0} {$k <= $fingers($name)} {incr k} {
+        lappend xs [expr {$first + $k * $pitch}]
+    }
+    return $xs
+}
+
+# Drains (even strips) and sources (odd strips)
+proc evens {items} {
+    set out {}
+    foreach {a b} $items { lappend out $a }
+    return $out
+}
+
+proc odds {items} {
+    set out {}
+    foreach {a b} $items { if {$b ne ""} { lappend out $b } }
+    return $out
+}
+
+# Gate contacts of a MOS instance: the x of each finger, then the y of the top and bottom rows
+proc gates {name} {
+    global fingers
+    set xs [strips $name]
+    set top [lindex [terminal $name [expr {$fingers($name) > 1 ? "G0" : "G"}]] 1]
+    lassign [bounds $name] x0 y0 x1 y1
+    set centres {}
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        lappend centres [expr {($a + $b) / 2.0}]
+    }
+    return [list $centres $top [expr {$y0 + $y1 - $top}]]
+}
+
+# Metal 2 over the top gate row, joining the listed strips of a one-finger MOS to its gate
+proc strap {name indices} {
+    set xs [strips $name]
+    lassign [gates $name] centres top
+    set chosen [lmap k $indices {lindex $xs $k}]
+    set x0 [expr {min([tcl::mathfunc::min {*}$chosen] - 0.1, [lindex $centres 0])}]
+    set x1 [expr {max([tcl::mathfunc::max {*}$chosen] + 0.1, [lindex $centres 0])}]
+    paint_box m2 $x0 [expr {$top - 0.35}] $x1 [expr {$top + 0.145}]
+}
+
+# Wiring
+proc paint_box {layer x0 y0 x1 y1} {
+    box values [snap [expr {min($x0, $x1)}]] [snap [expr {min($y0, $y1)}]] [snap [expr {max($x0, $x1)}]] [snap [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+# A straight run from (x0, y0) to (x1, y1), horizontal or vertical, its ends squared off at the points
+proc run {layer width x0 y0 x1 y1} {
+    set half [expr {$width / 2.0}]
+    if {$y0 == $y1} {
+        paint_box $layer $x0 [expr {$y0 - $half}] $x1 [expr {$y0 + $half}]
+    } else {
+        paint_box $layer [expr {$x0 - $half}] $y0 [expr {$x0 + $half}] $y1
+    }
+}
+
+# Substrate (p) or well (n) tie: diffusion, metal 1 over it, contacts inset
+proc tie {kind x0 y0 x1 y1} {
+    paint_box hv${kind}sd $x0 $y0 $x1 $y1
+    paint_box hv${kind}sc [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    paint_box m1 $x0 $y0 $x1 $y1
+}
+
+# Metal 3 along y and metal 4 along x, reaching 0.3 um past the outermost of the points given
+proc across {y args} {
+    set xs [concat {*}$args]
+    run m3 0.4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] $y [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y
+}
+
+proc along {x args} {
+    set ys [concat {*}$args]
+    run m4 0.4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] $x [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+}
+
+# Vias from metal `from` up to metal `to`, centred on (x, y).
+# TopVia1 needs a 1 um landing and a wide TopMetal1 pad around it.
+proc via {x y from to {size 0.4}} {
+    for {set level $from} {$level < $to} {incr level} {
+        set half [expr {$level == 5 ? 0.5 : $size / 2.0}]
+        paint_box via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        if {$level == 5} {
+            paint_box m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+        }
+    }
+}
+
+# Port label on metal, in the block's top cell
+proc pin {name layer x y} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name c $layer
+    port make
+}
+
+# Blocks
+cd [file dirname [file dirname [file normalize [info script]]]]
+file mkdir build/layout
+if {[catch {
+    foreach block $env(CROVANE_BLOCKS) {
+        source layout/$block.tcl
+        load crovane_$block -force
+        draw_crovane_$block
+        select top cell
+        puts "crovane_$block: [box values]"
+        cd build/layout
+        writeall force
+        gds write crovane_$block.magic.gds
+        cd ../..
+    }
+} problem]} {
+    puts stderr "layout: $problem"
+    exit 1
+}
+quit -noprompt
