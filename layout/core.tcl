@@ -37,6 +37,7 @@ proc nudge {name dx dy} {
     set offset($name) [list [expr {$ox + $dx}] [expr {$oy + $dy}]]
 }
 
+# Where a generator label lies, in the block's coordinates
 proc terminal {name label} {
     global offset
     set top [cellname list window]
@@ -82,7 +83,9 @@ proc odds {items} {
     return $out
 }
 
-# Gate contacts of a MOS instance: the x of each finger, then the y of the top and bottom rows
+# Gate contacts of a MOS instance: the x of each finger, then the y of the top and bottom rows.
+# Leave the generator's conn_gates off: its Metal2 bar passes 0.105 um from the strips, under
+# the 0.21 um spacing, so join the fingers' pads with a metal 3 track instead.
 proc gates {name} {
     global fingers
     set xs [strips $name]

@@ -109,7 +109,9 @@ and `make layout` writes it to `build/layout/crovane_tia.gds`
 draws each block named in `LAYOUT_BLOCKS` with a few helpers that place
 generator cells and paint straight metal runs and vias. `layout/fix_gds.py`
 then adds the EXTBlock layer that Magic leaves off its rppd and rhigh, and
-rhigh's nSD.
+rhigh's nSD. Another block plugs in with `layout/<block>.tcl` holding a proc
+`draw_crovane_<block>`, its name in `LAYOUT_BLOCKS`, and a `[[cell]]` entry
+with its GDS in `signoff/crovane.toml`.
 
 The transistors sit in rows under the capacitors. From the bottom there is a
 substrate tie, the NMOS mirror, the input pair, a second tie and the VDD well.
