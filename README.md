@@ -133,8 +133,8 @@ KLayout deck, LVS, and a row of its own, the op-amp's phase margin from
 `benches/tia_alone.sp`. That bench opens the op-amp loop between OUT and FB,
 loads the sense node with the 2 pF pad, C0 and the 2 pF cancellation
 capacitor (the last two returned to ground rather than to the driver) and
-OUT with the driver's coupling capacitor into its gate, and feeds VCTRL
-through 8 MOhm and IBIAS through 20 MOhm. Its planted layout fault,
+OUT with the driver's coupling capacitor into its gate. VCTRL comes through
+8 MOhm, VTIA through 1.08 kOhm, and IBIAS from 2 uA with 20 MOhm across it. Its planted layout fault,
 `tests/faults/tia_n1_via.patch`, leaves out the via that lands the n1 trunk on
 the PMOS mirror's gates, and LVS reports the open.
 
