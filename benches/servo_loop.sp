@@ -36,6 +36,7 @@ cwire_drive drive 0 60f
 xservo vdd 0 drive vcm out ibias crovane_servo
 vinject bias out dc 0 ac 1
 iinject 0 out dc 0 ac 0
+xroute out 0 cparasitic c=30f
 xdriver vdd 0 tiaout bias drive sense crovane_driver
 
 .control

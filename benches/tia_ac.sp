@@ -15,6 +15,7 @@ rctl ctlsrc vctrl 8meg
 xtia vdd 0 sense tiaout tiaout vtia vctrl ib_tia crovane_tia
 xdriver vdd 0 tiaout bias drive sense crovane_driver
 xservo vdd 0 drive vcm bias ib_servo crovane_servo
+xroute bias 0 cparasitic c=30f
 
 * motional branch replaced by a bench current; C0, pads and detector load kept
 iac 0 sense dc 0 ac 1

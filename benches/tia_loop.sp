@@ -24,6 +24,7 @@ vdrv tiaout drvin dc 0 ac 0
 idrv 0 drvin dc 0 ac 0
 xdriver vdd 0 drvin bias drive sense crovane_driver
 xservo vdd 0 drive vcm bias ib_servo crovane_servo
+xroute bias 0 cparasitic c=30f
 
 * resonator with its pads, and the detector gate on DRIVE
 rm drive m1 40k

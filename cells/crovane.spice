@@ -21,4 +21,5 @@ xw3 TIAOUT VSS cparasitic c=40f
 xw4 VCTRL VSS cparasitic c=20f
 xw5 HOLD VSS cparasitic c=10f
 xw6 VTIA VSS cparasitic c=30f
+xw7 BIAS VSS cparasitic c=30f
 .ends crovane

@@ -23,7 +23,6 @@ xccomp integrator preset cap_cmim w=115u l=115u
 
 * The driver bias is buffered because at power-up Cc must take about 9 pC through Rb, which would otherwise land on Ccomp and need a millisecond of servo slewing to undo.
 xmo VDD integrator OUT VSS sg13_hv_nmos w=4u l=1u m=5
-xcw OUT VSS cparasitic c=30f                                  $ BIAS route to the driver
 
 * driver replica, N = 30
 xrd1 VDD load1 VSS rppd w=1u l=232u b=0
