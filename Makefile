@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/crovane.toml
 
-.PHONY: setup loop test signoff vstep clean
+.PHONY: setup loop test signoff vstep layout clean
 
 setup: $(VENV)/.done
 
@@ -18,6 +18,17 @@ loop: setup
 	signoff sim $(CONFIG) loop150 --corner tt --out build/loop > build/loop.txt
 	head -1 build/loop.txt | sed 's/^[^:]*: //' | tr ',' '\n' | sed 's/^ *//' \
 	  | grep -E '^(amp_err_pct|fund_mv|settle_us|idd_ua)='
+
+# Magic draws each block from the kit's generators, then the resistor layers Magic leaves out are added
+LAYOUT_BLOCKS ?= servo
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: setup
+	mkdir -p build/layout
+	CROVANE_BLOCKS="$(LAYOUT_BLOCKS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log
+	for block in $(LAYOUT_BLOCKS); do \
+	  python3 layout/fix_gds.py build/layout/crovane_$$block.magic.gds build/layout/crovane_$$block.gds || exit 1; \
+	done
 
 test: setup
 	python3 -m pytest -q
