@@ -51,7 +51,7 @@ open the op-amp loop. CANCEL is joined to SENSE.
 ## Results
 
 Every figure below comes from `signoff run signoff/crovane.toml` on the
-schematic (no layout is drawn yet), at tt (3.3 V, 27 C), slow (ss, wcs
+schematic, before any block was drawn, at tt (3.3 V, 27 C), slow (ss, wcs
 passives, 3.0 V, -40 C) and fast (ff, bcs passives, 3.6 V, 105 C). The
 mismatch row is 30 fixed-seed samples at tt.
 
@@ -94,23 +94,73 @@ there. The second harmonic on DRIVE is 8 to 10% at 500 mV because the triode
 still bends the TIA output. The amplitude is taken as the fundamental, so this
 does not move the amplitude rows, but the plan's target of 2% is not met.
 
+## Servo layout
+
+The servo is the first block drawn (`doc/layout_servo.png`). `layout/servo.tcl`
+builds it in Magic from the kit's device generators. The devices sit in rows,
+placed from their bounding boxes, and every row drops its pins on Metal2 into a
+channel of Metal3 tracks below it. Metal4 spines join a net's tracks, in a bank
+left of the rows, or straight over the devices for the mirror, tail and replica
+nodes. The MIM capacitors are at the left, built from units of at most 30 um a
+side, with their top plates on the integrator, filtered and preset nodes.
+
+- Each OTA pair and each PMOS mirror is one ABBA device of four fingers with a
+  shared source, between two dummies, and each mirror sits above its pair.
+- The 75 bias mirror units lie in three adjacent rows. The reference (xmb) is
+  in the middle row between xmpt and xmrs, and xmos is split over the rows
+  above and below.
+- The rhigh filter is 30 segments of 45 um. The replica load is six straight
+  232 um rppd units, the driver's own unit, so the driver's load must also be
+  drawn as straight 232 um units to keep the ratio of 30 (the design failures
+  note shows what segments cost).
+- The 30 fF estimate of the BIAS route, once xcw inside the servo, is now xw7
+  in `cells/crovane.spice`, and a cparasitic on the servo output in the
+  benches that place the servo without the top level, since LVS compares drawn
+  devices only.
+
+`make layout` runs Magic on `layout/core.tcl` for the blocks in
+`LAYOUT_BLOCKS` and then `layout/fix_gds.py`, which adds the EXTBlock and nSD
+layers that Magic leaves off the rppd and rhigh resistors.
+`signoff/crovane_servo.toml` judges the drawn servo alone (DRC in the kit's
+KLayout deck, LVS with netgen, extraction) and holds one row of its own, the
+phase margin of the preset loop (preset OTA, replica follower, replica
+driver). Its bench, `benches/servo_preset.py`, cuts the netlist open at the
+replica follower's gate and runs `benches/servo_preset.sp` with a Middlebrook
+injection there. `signoff/crovane.toml` simulates the extracted servo in every
+bench.
+
+| Preset loop | tt | slow | fast |
+|---|---|---|---|
+| Phase margin, extracted (limit 45 deg) | 60.4 deg | 58.6 deg | 62.5 deg |
+| Crossover, extracted | 1.29 MHz | 1.37 MHz | 1.17 MHz |
+| Phase margin, schematic | 64.4 deg | 63.3 deg | 65.9 deg |
+
+The extracted figures come from `signoff run signoff/crovane_servo.toml`
+(SIGNOFF PASS), which also reported an area of 41,400 um2, and the schematic
+ones from `signoff sim ... --schematic`. In `signoff sim signoff/crovane.toml
+servo_loop --corner tt` the extracted servo gives a servo phase margin of 83.4
+deg at 3.23 kHz and brings DRIVE within 15 mV of VCM 46 us after the supply
+ramp, against 83.7 deg at 3.26 kHz and 42 us for the schematic.
+
 ## Running it
 
 The machine needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`
 and the `signoff` command, which this project relies on as its sign-off tool.
-Only a run whose last line reads SIGNOFF PASS is signed off. With the model,
-the layout and the planted faults still open, a whole run ends in SIGNOFF OPEN.
+Drawing a layout needs Magic. Only a run whose last line reads SIGNOFF PASS
+is signed off. With the model, most of the layout and the planted faults still
+open, a whole run of `signoff/crovane.toml` ends in SIGNOFF OPEN.
 
 ```
 make setup && make loop     # Python packages, then the 150 mV loop at typical
 make test                   # the measurement tests (pytest)
+make layout                 # the drawn blocks' GDS, which signoff reads
 ```
 
 `make loop` prints the amplitude error, the settling time and the supply
 current of the 150 mV loop at typical. `make signoff` runs every row at every
 corner, and `make vstep` steps VDD in the settled loop (recorded in
 `doc/vstep.md`). `.ci/run` installs the Python packages into `build/venv`,
-runs `python3 -m pytest -q`, then `signoff run` on each configuration in
+runs `python3 -m pytest -q`, draws the layouts, then `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`. A whole CI run in a fresh clone took 7.4 minutes (445 s) on
 this 8-core machine.
 
@@ -122,12 +172,13 @@ this 8-core machine.
 | benches | ngspice testbenches, one a row group, and the bench resonator |
 | meas | measurement scripts that the benches call after ngspice (numpy, scipy) |
 | tests | pytest tests of `meas`, with their small inputs in `tests/cases` |
-| signoff | the locked limits, the configuration and the pending list |
+| layout | Magic scripts that draw the blocks, their driver, the GDS fix and the picture script |
+| signoff | the locked limits, the configurations and the pending list |
 | doc | design review, design failures, supply step record |
 
 ## Open items
 
 `signoff/pending` lists what is not met or not built: the Verilog-A model and
-its agreement row, the drawn and extracted core, the planted faults, the runs
+its agreement row, the drawn TIA, detector and integrator, the planted faults, the runs
 at the crossings of the specification's ranges, the setpoint step after
 settling and the datasheet.

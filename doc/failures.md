@@ -68,3 +68,24 @@ gate to both ends of the triode, so at 1 MHz the gate follows their mean and
 the term cancels to the extent the gate follows (an estimated three quarters,
 from about 0.3 pF of other capacitance on VCTRL). HD2 on DRIVE fell to 8 to
 10%, which is still above the plan's 2%.
+
+## Servo settling slowed by the replica load's segments
+
+The first servo layout drew the replica load (six 232 um rppd units) as 24
+segments of 58 um. Each segment adds the kit's contact resistance (35 ohm an
+end in the rppd model), so the load stood about 0.35% above 30 times the
+driver's, and in servo_loop at tt DRIVE took 57 us instead of 42 us to come
+within 15 mV of VCM (extracted servo against the schematic one). The same
+split written into the schematic gave 52 us, which pinned the cause. The load
+is now drawn as six straight 232 um units, the driver's own unit, laid along
+the bottom of the block, and the extracted servo takes 46 us.
+
+## Preset loop margin from a wrong operating point
+
+The first preset-loop bench read 63.0 deg at the slow corner, where the run
+before it, on a layout that differed only in where the PMOS mirrors sat, had
+read 58.6 deg. In the 63.0 deg run ngspice's operating point had failed its
+gmin and source stepping and fallen back to a transient start. The bench now
+gives starting guesses (.nodeset) for the servo's main nodes, converges by gmin
+stepping at every corner (58.6 deg at slow again), and fails outright if
+ngspice ever falls back to a transient start.
