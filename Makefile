@@ -22,12 +22,13 @@ loop: setup
 	  | grep -E '^(amp_err_pct|fund_mv|settle_us|idd_ua)='
 
 # Magic draws each block from the kit's generators, then the resistor layers Magic leaves out are added
-LAYOUT_BLOCKS ?= servo
+LAYOUT_BLOCKS ?= tia servo
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: setup
 	mkdir -p build/layout
-	CROVANE_BLOCKS="$(LAYOUT_BLOCKS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log
+	rm -f build/layout/*.gds
+	CROVANE_BLOCKS="$(LAYOUT_BLOCKS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1
 	for block in $(LAYOUT_BLOCKS); do \
 	  python3 layout/fix_gds.py build/layout/crovane_$$block.magic.gds build/layout/crovane_$$block.gds || exit 1; \
 	done
@@ -72,14 +73,3 @@ crossings: setup
 clean:
 	rm -rf build spec
 
-# Drawn blocks: Magic from the kit's generators, then the resistor layers Magic leaves out
-LAYOUT_BLOCKS := tia
-PDK_ROOT ?= /opt/pdk
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-
-layout: setup
-	rm -f build/layout/*.gds
-	CROVANE_BLOCKS="$(LAYOUT_BLOCKS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1
-	for block in $(LAYOUT_BLOCKS); do \
-	  python3 layout/fix_gds.py build/layout/crovane_$$block.magic.gds build/layout/crovane_$$block.gds || exit 1; \
-	done

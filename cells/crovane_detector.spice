@@ -1,9 +1,10 @@
 * Crovane detector: positive-peak follower on DRIVE, hold capacitor and replica
 .subckt crovane_detector VDD VSS DRIVE VSET RANGE HOLD REPL IBIAS
 
-* Followers, matched. 50 um2 each keeps their offset near 1 mV.
-xmf VDD DRIVE HOLD VSS sg13_hv_nmos w=10u l=5u
-xmr VDD VSET REPL VSS sg13_hv_nmos w=10u l=5u
+* Followers, matched. At 50 um2 each their offset gave 1.3% of setpoint
+* sigma, the largest share, so they have four times that area.
+xmf VDD DRIVE HOLD VSS sg13_hv_nmos w=20u l=10u
+xmr VDD VSET REPL VSS sg13_hv_nmos w=20u l=10u
 
 * hold capacitor, 2 pF for 5 mV/us of droop
 xch HOLD VSS cap_cmim w=36u l=36u
