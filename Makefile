@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/crovane.toml
 
-.PHONY: setup loop test signoff vstep crossings layout clean
+.PHONY: setup loop test signoff vstep crossings mismatch-groups layout clean
 
 setup: $(VENV)/.done
 
@@ -69,6 +69,26 @@ crossings: setup
 	  echo "ss_bcs (ss, bcs, -40 C, 3.0 V) and ff_wcs (ff, wcs, 105 C, 3.6 V). Rows are the locked limits."; echo; \
 	  echo '```'; grep -h -v '^Not a sign-off' build/crossings.txt build/crossings_loop.txt; echo '```'; } > doc/crossings.md
 	cat doc/crossings.md
+
+# Setpoint sigma with one device group's mismatch at a time, on the schematics (mm_ok=0
+# reaches no extracted netlist); about an hour on 4 cores, too long for CI.
+# signoff's verdict on each run is ignored, because the table fails on a missing sample.
+MISMATCH_GROUPS := all detector_followers detector_sinks integrator_pair integrator_mirror \
+  integrator_rest servo_pair servo_mirror servo_rest tia driver ladder bias
+MISMATCH_SAMPLES := 16
+
+mismatch-groups: setup
+	mkdir -p build
+	for group in $(MISMATCH_GROUPS); do \
+	  python3 -m meas.mismatch cells $$group build/mm_cells/$$group || exit 1; \
+	  signoff sim $(CONFIG) setpoint --corner tt --samples $(MISMATCH_SAMPLES) -j 4 --schematic \
+	    -D cells=build/mm_cells/$$group --out build/mm_$$group > build/mm_$$group.txt; \
+	done
+	{ echo "# Setpoint mismatch by device group"; echo; \
+	  echo "Written by make mismatch-groups: bench setpoint at tt on the schematics, $(MISMATCH_SAMPLES) fixed-seed samples a group,"; \
+	  echo "with the kit's mismatch on only in that group's devices (meas/mismatch.py names the groups)."; echo; \
+	  python3 -m meas.mismatch table $(filter-out all,$(MISMATCH_GROUPS)); } > doc/mismatch_groups.md
+	cat doc/mismatch_groups.md
 
 clean:
 	rm -rf build spec
