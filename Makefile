@@ -56,19 +56,23 @@ vstep: setup
 # Each block's shortest bench at the four crossings of the specification's
 # ranges, then both loops at the two supply crossings; too long for CI
 CROSSINGS := slow_hi,fast_lo,ss_bcs,ff_wcs
+JOBS ?= 8
 crossings: setup
 	@echo "Block benches at four crossing corners, then both loops at two: about 15 minutes on 8 cores."
 	mkdir -p build
-	signoff sim benches/crossings.toml bias tia_loop tia_ac servo_loop olstep setpoint \
-	  --corner $(CROSSINGS) -j 8 --out build/crossings > build/crossings.txt
-	signoff sim benches/crossings.toml loop150 loop500 --corner slow_hi,fast_lo -j 4 \
-	  --out build/crossings_loop > build/crossings_loop.txt
+	signoff sim benches/crossings.toml --schematic bias tia_loop tia_ac servo_loop olstep \
+	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings > build/crossings.txt; echo $$? > build/crossings.status
+	signoff sim benches/crossings.toml --schematic loop150 loop500 --corner slow_hi,fast_lo -j $(JOBS) \
+	  --out build/crossings_loop > build/crossings_loop.txt; echo $$? >> build/crossings.status
 	{ echo "# Crossings"; echo; \
 	  echo "Written by make crossings from the schematic (ngspice through signoff sim, benches/crossings.toml)."; \
 	  echo "Corners: slow_hi (ss, wcs, -40 C, 3.6 V), fast_lo (ff, bcs, 105 C, 3.0 V),"; \
-	  echo "ss_bcs (ss, bcs, -40 C, 3.0 V) and ff_wcs (ff, wcs, 105 C, 3.6 V). Rows are the locked limits."; echo; \
-	  echo '```'; grep -h -v '^Not a sign-off' build/crossings.txt build/crossings_loop.txt; echo '```'; } > doc/crossings.md
+	  echo "ss_bcs (ss, bcs, -40 C, 3.0 V) and ff_wcs (ff, wcs, 105 C, 3.6 V). Rows are the locked limits,"; \
+	  echo "judged here at corners that some of them do not state."; echo; \
+	  echo '```'; grep -h -v '^Not a sign-off' build/crossings.txt build/crossings_loop.txt; echo '```'; \
+	  cat doc/crossings_notes.md; } > doc/crossings.md
 	cat doc/crossings.md
+	! grep -qv '^0$$' build/crossings.status
 
 # Setpoint sigma with one device group's mismatch at a time, on the schematics (mm_ok=0
 # reaches no extracted netlist); about an hour on 4 cores, too long for CI.

@@ -148,3 +148,63 @@ unless a row names another run.
        which is the row; a faster servo or an RD returned to a regulated node
        would cut the transient.
      - make vstep, doc/vstep.md
+   * - R15
+     - Start-up windup. VCTRL wound up to 1.65 to 1.85 V, past the triode's
+       turn-on edge, while the oscillation grew, and the per-cycle DRIVE
+       amplitude peaked near twice the setpoint on both ranges at every
+       corner. The decay from that peak set settling_500 at slow.
+     - Breaks linearity of the resonator, settling margin
+     - The integrator clamps VCTRL a few tens of mV above EDGE and limits
+       Cint about 0.1 V below it, both with small PMOS followers biased from
+       IBIAS, so the control stays continuous and the small-signal
+       integrator and its zero are unchanged at balance. A fast-attack pair
+       was tried and removed (doc/failures.md). The HOLD clamp's gate sits
+       at ground at slow on the 150 mV range, as the review estimated, so
+       the clamp's 2 nA is missing there; the systematic error at slow on
+       that range stays inside the row.
+     - loop150 and loop500 print overshoot_pct; settling rows; the
+       slow-ramp rows (R20)
+   * - R16
+     - Start-up gain rests on C0 matching the cancellation. A C0 of 0.5 pF
+       leaves the feedthrough negative and slows the start.
+     - Degrades start-up, open
+     - Open. The C0 range that starts is to be recorded and, where cheap,
+       widened by cancelling less than all of C0.
+     - To come: a make target outside CI and the datasheet
+   * - R17
+     - Setpoint mismatch margin. 30 samples gave sigma 2.84% against 3%.
+     - Binding row at risk
+     - Sampling one group of devices at a time (doc/mismatch_groups.md)
+       found the detector followers and the integrator's pair and mirror on
+       top. Each of them now has four times its area.
+     - setpoint_mismatch
+   * - R18
+     - The loop runs 0.22 to 0.31% below fs at Q of 200, a loop phase of 45
+       to 60 degrees at balance, and the phase moves with VCTRL.
+     - Stretch row, open
+     - Open. The loop phase at fs is to be brought within 10 degrees at the
+       balance VCTRL (Rf Cf corner, op-amp loop gain, DRIVE pole).
+     - To come: tia_loop at the balance VCTRL and the model's pull row
+   * - R19
+     - The supply step record counts DRIVE's DC step as amplitude.
+     - Record, open
+     - Open. The dip is to be taken from the envelope with DRIVE's DC
+       removed, with a 0.1 V step beside the 0.6 V one.
+     - To come: make vstep
+   * - R20
+     - Start-up rests on the 1 us supply ramp's kick. With a 100 us ramp at
+       slow the 500 mV loop settled 667 us after the ramp.
+     - Settling rows measured the ramp
+     - The VCTRL clamp and the Cint limit (R15) keep the gain high until the
+       amplitude nears the setpoint, so a slow start no longer winds up. Two
+       rows of our own start both loops with a 50 us ramp at slow.
+     - slow_ramp_150 and slow_ramp_500
+   * - R21
+     - The triode-gate bootstrap puts about 2.3 pF behind Rz, a pole near the
+       amplitude loop's crossover.
+     - Loop damping
+     - No change. A 4% setpoint step up and down after settling, on both
+       ranges at every corner, shows how well the loop is damped. Its
+       overshoot stays far under the 25% at which the bootstrap would be
+       isolated.
+     - setpoint_step_150 and setpoint_step_500
