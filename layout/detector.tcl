@@ -1,0 +1,245 @@
+# Crovane detector layout
+
+namespace eval detector {
+    variable drops {}
+    variable tracks {}
+    variable spines {}
+    variable reach {}
+}
+
+# Channel of Metal3 tracks below a row, listed nearest the row first, from its bottom edge up.
+# Returns the y where the row above it starts.
+proc detector::channel {name nets bottom} {
+    variable tracks
+    set y [expr {$bottom + 0.6 + ([llength $nets] - 1) * 0.8}]
+    foreach net $nets {
+        dict set tracks $name $net [snap $y]
+        set y [expr {$y - 0.8}]
+    }
+    return [expr {$bottom + 1.3 + ([llength $nets] - 1) * 0.8}]
+}
+
+proc detector::track {name net} {
+    variable tracks
+    return [dict get $tracks $name $net]
+}
+
+# A one-finger MOS whose drain, gate and source drop on Metal2 into a channel.
+# The gate contacts carry no via of the kit's, so one via1 sits at the finger's centre.
+# A PMOS in its guard ring keeps the top gate contact too, because without it the
+# generator's pSD falls short of the gate's top end (pSD.i).
+proc detector::mos {name device parameters x y channel nets} {
+    variable drops
+    set box [place $name $device [dict merge {nf 1 topc 0 botc 1 viagate 0} $parameters] $x $y]
+    lassign $nets drain gate source
+    lassign [terminal $name G] xg yg
+    paint_box m1 [expr {$xg - 0.15}] [expr {$yg - 0.105}] [expr {$xg + 0.15}] [expr {$yg + 0.105}]
+    paint_box m2 [expr {$xg - 0.15}] [expr {$yg - 0.145}] [expr {$xg + 0.15}] [expr {$yg + 0.145}]
+    paint_box via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+    lappend drops [list $channel $gate $xg $yg 0.3]
+    foreach label {D S} net [list $drain $source] {
+        lassign [terminal $name $label] xs ys
+        lappend drops [list $channel $net $xs $ys 0.2]
+    }
+    return $box
+}
+
+# Metal1 from a PMOS guard ring to one of its strips, so the well takes that strip's net
+proc detector::well {name side} {
+    lassign [bounds $name] x0 y0 x1 y1
+    lassign [terminal $name $side] xs ys
+    set ring [expr {$side eq "D" ? $x0 + 0.75 : $x1 - 0.75}]
+    paint_box m1 $ring [expr {$ys - 0.15}] $xs [expr {$ys + 0.15}]
+}
+
+# Metal4 spine at x joining a net's tracks in the channels listed
+proc detector::spine {net x channels} {
+    variable spines
+    lappend spines [list $net [snap $x] $channels]
+}
+
+# A track carried on to x, for a connection drawn apart
+proc detector::extend {channel net x} {
+    variable reach
+    dict lappend reach "$channel $net" [snap $x]
+}
+
+# Drops, tracks and spines, once every device is placed
+proc detector::wire {} {
+    variable drops
+    variable tracks
+    variable spines
+    variable reach
+
+    foreach drop $drops {
+        lassign $drop channel net x y width
+        set yt [track $channel $net]
+        run m2 $width $x $y $x $yt
+        via $x $yt 2 3
+        dict lappend reach "$channel $net" $x
+    }
+
+    foreach spine $spines {
+        lassign $spine net x channels
+        set ys {}
+        foreach channel $channels {
+            set yt [track $channel $net]
+            lappend ys $yt
+            via $x $yt 3 4
+            dict lappend reach "$channel $net" $x
+        }
+        along $x $ys
+    }
+
+    dict for {key xs} $reach {
+        lassign $key channel net
+        across [track $channel $net] $xs
+    }
+}
+
+proc draw_crovane_detector {} {
+    set nmos sg13_hv_nmos
+    set pmos sg13_hv_pmos
+    set unit {w 4 l 16}
+    set piece {w 10 l 10}
+    set gap 1.0
+    set detector::drops {}
+    set detector::tracks {}
+    set detector::spines {}
+
+    # Sink rows: two rows of eleven 4/16 units on one column grid. Row 2 (the lower) holds
+    # eight diodes, two kx units and one REPL unit under the bleed; row 1 holds the bleed
+    # at its centre with the REPL and kx units placed symmetrically about it, so the
+    # bleed-to-K ratio sees no linear gradient along the rows.
+    set lower {xmd1 xmd2 xmk7 xmd3 xmd4 xmk1 xmd5 xmd6 xmk8 xmd7 xmd8}
+    set upper {xmk9 xmk2 xmd9 xmk10 xmk3 xmb xmk4 xmk11 xmd10 xmk5 xmk12}
+    set sink [dict create]
+    foreach name [concat $lower $upper] {
+        switch -glob $name {
+            xmd* { dict set sink $name IBIAS }
+            xmb { dict set sink $name HOLD }
+            xmk7 - xmk8 - xmk9 - xmk1? { dict set sink $name kx }
+            default { dict set sink $name REPL }
+        }
+    }
+
+    # Bank of spines at the left
+    set xvss 0.5
+    set xibias 1.5
+    set x0 3.5
+
+    # Unit and clamp sink widths, from the generator
+    set wunit 16.68
+    set wclamp 80.68
+    set pitch [expr {$wunit + $gap}]
+    set xunits [expr {$x0 + $pitch + $wclamp + $gap}]
+    set xright [expr {$xunits + 12 * $pitch - $gap}]
+    set xcentre [expr {$xunits + 5 * $pitch + $wunit / 2.0}]
+
+    # Row 2, its channel and the tie below
+    set ytie0 0
+    set y [detector::channel row2 {IBIAS kx REPL VG VSS} [expr {$ytie0 + 0.6}]]
+    detector::mos xds1 $nmos $unit $x0 $y row2 {VSS VSS VSS}
+    detector::mos xmcs $nmos {w 4 l 80} [expr {$x0 + $pitch}] $y row2 {VG IBIAS VSS}
+    set x $xunits
+    foreach name $lower {
+        detector::mos $name $nmos $unit $x $y row2 [list [dict get $sink $name] IBIAS VSS]
+        set x [expr {$x + $pitch}]
+    }
+    set top [lindex [detector::mos xds2 $nmos $unit $x $y row2 {VSS VSS VSS}] 3]
+
+    # Row 1: dummies at the ends of the units; the range switch and the clamp PMOS above xmcs
+    set ytie1 [expr {$top + 1.2}]
+    set y [detector::channel row1 {IBIAS kx REPL HOLD VG RANGE VSS} [expr {$ytie1 + 0.6}]]
+    set x [expr {$xunits - $pitch}]
+    detector::mos xds3 $nmos $unit $x $y row1 {VSS VSS VSS}
+    foreach name $upper {
+        set x [expr {$x + $pitch}]
+        detector::mos $name $nmos $unit $x $y row1 [list [dict get $sink $name] IBIAS VSS]
+    }
+    set top [lindex [detector::mos xds4 $nmos $unit [expr {$x + $pitch}] $y row1 {VSS VSS VSS}] 3]
+    set xswitch [expr {$x0 + $pitch + 20}]
+    detector::mos xmsw $nmos {w 4 l 1} $xswitch $y row1 {REPL RANGE kx}
+    detector::mos xmcr $pmos {w 2 l 4 guard 1 topc 1} [expr {$xswitch + 5}] $y row1 {REPL VG VG}
+    detector::mos xmcl $pmos {w 2 l 4 guard 1 topc 1} [expr {$xswitch + 20}] $y row1 {VSS VG HOLD}
+    detector::well xmcr D
+    detector::well xmcl S
+
+    # Followers: xmf and xmr as two 10/10 pieces each, A B B A between dummies, centred over the bleed
+    set ytie2 [expr {$top + 1.2}]
+    set y [detector::channel follow {HOLD REPL VSS VDD VSET DRIVE} [expr {$ytie2 + 0.6}]]
+    set wpiece 10.68
+    set x [expr {$xcentre - 3 * $wpiece - 2.5 * $gap}]
+    foreach {name nets} {xdf1 {VSS VSS VSS} xmf1 {VDD DRIVE HOLD} xmr1 {VDD VSET REPL}
+                         xmr2 {VDD VSET REPL} xmf2 {VDD DRIVE HOLD} xdf2 {VSS VSS VSS}} {
+        set box [detector::mos $name $nmos $piece $x $y follow $nets]
+        set x [expr {[lindex $box 2] + $gap}]
+    }
+    set xfollow [lindex $box 2]
+    set top [lindex $box 3]
+    set ytie3 [expr {$top + 1.2}]
+
+    # Hold capacitor: four 18 um units, 1296 um2 as the schematic's 36 um square.
+    # HOLD is the top plate (TopMetal1), so the VSS bottom plate shields it from the substrate.
+    set yhold [detector::track follow HOLD]
+    set box [place xch cap_cmim {w 18 l 18 nx 2 ny 2} [expr {$xfollow + 4}] [expr {$yhold + 1.6}]]
+    lassign $box mx0 my0 mx1 my1
+    lassign [terminal xch C1_0] c0 r0
+    set c1 [lindex [terminal xch C1_1] 0]
+    set r1 [expr {$r0 + 19.8}]
+    set middle [expr {($c0 + $c1) / 2.0}]
+    foreach row [list $r0 $r1] {
+        paint_box m5 [expr {$middle - 1}] [expr {$row - 1}] [expr {$middle + 1}] [expr {$row + 1}]
+        paint_box m6 [expr {$middle - 2}] [expr {$row - 1}] [expr {$middle + 2}] [expr {$row + 1}]
+    }
+    # The run is exactly as wide as the plate's tab, since any step there leaves a TopMetal1 notch
+    run m6 1.64 $c0 [expr {$my0 + 0.05}] $c0 $yhold
+    via $c0 $yhold 3 6
+    detector::extend follow HOLD $c0
+    set xplate [expr {$mx1 + 1.5}]
+    paint_box m5 [expr {$mx1 - 1}] [expr {$r0 - 0.5}] [expr {$xplate + 0.5}] [expr {$r0 + 0.5}]
+    via $xplate $r0 4 5
+    set yvss [detector::track follow VSS]
+    along $xplate $r0 $yvss
+    via $xplate $yvss 3 4
+    detector::extend follow VSS $xplate
+
+    # Substrate ties under each channel and over the followers
+    foreach ytie [list $ytie0 $ytie1 $ytie2] {
+        tie p [expr {$xvss - 0.5}] $ytie $xright [expr {$ytie + 0.6}]
+        via $xvss [expr {$ytie + 0.3}] 1 4
+    }
+    tie p [expr {$xvss - 0.5}] $ytie3 [expr {$mx0 - 2}] [expr {$ytie3 + 0.6}]
+    via $xvss [expr {$ytie3 + 0.3}] 1 4
+
+    # Spines: the bank at the left, local ones over the bleed and the clamp
+    detector::spine VSS $xvss {row2 row1 follow}
+    along $xvss [expr {$ytie0 + 0.3}] [expr {$ytie3 + 0.3}]
+    detector::spine IBIAS $xibias {row2 row1}
+    detector::spine kx [expr {$xcentre - 2.5}] {row2 row1}
+    detector::spine HOLD [expr {$xcentre + 0.5}] {row1 follow}
+    detector::spine REPL [expr {$xcentre + 2.5}] {row2 row1 follow}
+    detector::spine VG [expr {$xswitch + 16}] {row2 row1}
+
+    set xrange [lindex [terminal xmsw G] 0]
+    detector::extend row1 RANGE [expr {$xrange - 2}]
+    detector::wire
+
+    # Ports on the spines between tracks and on the tracks beside their vias; the two inner nets named
+    set xhold [expr {$xcentre + 0.5}]
+    set xrepl [expr {$xcentre + 2.5}]
+    set xkx [expr {$xcentre - 2.5}]
+    set xvg [expr {$xswitch + 16}]
+    pin VSS m4 $xvss [expr {$ytie3 - 0.6}]
+    pin IBIAS m4 $xibias [expr {$ytie1 - 0.6}]
+    pin HOLD m4 $xhold [expr {$ytie2 - 0.6}]
+    pin REPL m4 $xrepl [expr {$ytie2 - 0.6}]
+    pin DRIVE m3 [expr {[lindex [terminal xmf1 G] 0] + 1}] [detector::track follow DRIVE]
+    pin VSET m3 [expr {[lindex [terminal xmr1 G] 0] + 1}] [detector::track follow VSET]
+    pin VDD m3 [expr {[lindex [terminal xmf1 D] 0] + 1}] [detector::track follow VDD]
+    pin RANGE m3 [expr {$xrange - 1}] [detector::track row1 RANGE]
+    foreach {net x} [list kx $xkx VG $xvg] {
+        box values [snap $x] [snap [expr {$ytie1 - 0.6}]] [snap $x] [snap [expr {$ytie1 - 0.6}]]
+        label $net c m4
+    }
+}
