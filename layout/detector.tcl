@@ -169,7 +169,8 @@ proc draw_crovane_detector {} {
     set ytie2 [expr {$top + 1.2}]
     set y [detector::channel follow {HOLD REPL VSS VDD VSET DRIVE} [expr {$ytie2 + 0.6}]]
     set wpiece 10.68
-    set x [expr {$xcentre - 3 * $wpiece - 2.5 * $gap}]
+    set xfirst [expr {$xcentre - 3 * $wpiece - 2.5 * $gap}]
+    set x $xfirst
     foreach {name nets} {xdf1 {VSS VSS VSS} xmf1 {VDD DRIVE HOLD} xmr1 {VDD VSET REPL}
                          xmr2 {VDD VSET REPL} xmf2 {VDD DRIVE HOLD} xdf2 {VSS VSS VSS}} {
         set box [detector::mos $name $nmos $piece $x $y follow $nets]
@@ -179,42 +180,52 @@ proc draw_crovane_detector {} {
     set top [lindex $box 3]
     set ytie3 [expr {$top + 1.2}]
 
-    # Hold capacitor: four 18 um units, 1296 um2 as the schematic's 36 um square.
-    # HOLD is the top plate (TopMetal1), so the VSS bottom plate shields it from the substrate.
+    # Hold capacitor: four 18 um units in a row left of the followers, 1296 um2 as the
+    # schematic's 36 um square. HOLD is the top plate (TopMetal1), so the VSS bottom
+    # plate shields it from the substrate.
     set yhold [detector::track follow HOLD]
-    set box [place xch cap_cmim {w 18 l 18 nx 2 ny 2} [expr {$xfollow + 4}] [expr {$yhold + 1.6}]]
+    set yvss [detector::track follow VSS]
+    set width [expr {4 * 19.2 + 3 * 0.6}]
+    set box [place xch cap_cmim {w 18 l 18 nx 4 ny 1} [expr {$xfirst - 4 - $width}] [expr {$yhold + 1.6}]]
     lassign $box mx0 my0 mx1 my1
-    lassign [terminal xch C1_0] c0 r0
-    set c1 [lindex [terminal xch C1_1] 0]
-    set r1 [expr {$r0 + 19.8}]
-    set middle [expr {($c0 + $c1) / 2.0}]
-    foreach row [list $r0 $r1] {
+    lassign [terminal xch C1_0] c0 row
+    for {set k 0} {$k < 3} {incr k} {
+        set middle [expr {$c0 + ($k + 0.5) * 19.8}]
         paint_box m5 [expr {$middle - 1}] [expr {$row - 1}] [expr {$middle + 1}] [expr {$row + 1}]
         paint_box m6 [expr {$middle - 2}] [expr {$row - 1}] [expr {$middle + 2}] [expr {$row + 1}]
     }
-    # The run is exactly as wide as the plate's tab, since any step there leaves a TopMetal1 notch
-    run m6 1.64 $c0 [expr {$my0 + 0.05}] $c0 $yhold
-    via $c0 $yhold 3 6
-    detector::extend follow HOLD $c0
-    set xplate [expr {$mx1 + 1.5}]
-    paint_box m5 [expr {$mx1 - 1}] [expr {$r0 - 0.5}] [expr {$xplate + 0.5}] [expr {$r0 + 0.5}]
-    via $xplate $r0 4 5
-    set yvss [detector::track follow VSS]
-    along $xplate $r0 $yvss
-    via $xplate $yvss 3 4
-    detector::extend follow VSS $xplate
 
-    # Substrate ties under each channel and over the followers
+    # Top plate from the last unit down to the HOLD track. The run crosses the MIM edge
+    # into the plate, as the generator's tab between two rows does, and is as wide as the
+    # via's pad: a run that stops short of the MIM, or a step in its width, leaves a
+    # TopMetal1 notch.
+    set c3 [expr {$c0 + 3 * 19.8}]
+    run m6 2 $c3 [expr {$my0 + 1.8}] $c3 $yhold
+    via $c3 $yhold 3 6
+    detector::extend follow HOLD $c3
+
+    # Bottom plate out of the left edge, down to the VSS track
+    set xplate [expr {$mx0 - 1.5}]
+    paint_box m5 [expr {$xplate - 0.5}] [expr {$row - 0.5}] [expr {$mx0 + 1}] [expr {$row + 0.5}]
+    via $xplate $row 4 5
+    along $xplate $row $yvss
+    via $xplate $yvss 3 4
+
+    # Substrate ties under each channel, and over the followers tied down beside the capacitor
     foreach ytie [list $ytie0 $ytie1 $ytie2] {
         tie p [expr {$xvss - 0.5}] $ytie $xright [expr {$ytie + 0.6}]
         via $xvss [expr {$ytie + 0.3}] 1 4
     }
-    tie p [expr {$xvss - 0.5}] $ytie3 [expr {$mx0 - 2}] [expr {$ytie3 + 0.6}]
-    via $xvss [expr {$ytie3 + 0.3}] 1 4
+    set xtie [expr {$xfirst - 2}]
+    tie p [expr {$xtie - 0.5}] $ytie3 $xfollow [expr {$ytie3 + 0.6}]
+    via $xtie [expr {$ytie3 + 0.3}] 1 4
+    along $xtie $yvss [expr {$ytie3 + 0.3}]
+    via $xtie $yvss 3 4
+    detector::extend follow VSS $xtie
 
     # Spines: the bank at the left, local ones over the bleed and the clamp
     detector::spine VSS $xvss {row2 row1 follow}
-    along $xvss [expr {$ytie0 + 0.3}] [expr {$ytie3 + 0.3}]
+    along $xvss [expr {$ytie0 + 0.3}] $yvss
     detector::spine IBIAS $xibias {row2 row1}
     detector::spine kx [expr {$xcentre - 2.5}] {row2 row1}
     detector::spine HOLD [expr {$xcentre + 0.5}] {row1 follow}
@@ -230,7 +241,7 @@ proc draw_crovane_detector {} {
     set xrepl [expr {$xcentre + 2.5}]
     set xkx [expr {$xcentre - 2.5}]
     set xvg [expr {$xswitch + 16}]
-    pin VSS m4 $xvss [expr {$ytie3 - 0.6}]
+    pin VSS m4 $xvss [expr {$ytie2 - 0.6}]
     pin IBIAS m4 $xibias [expr {$ytie1 - 0.6}]
     pin HOLD m4 $xhold [expr {$ytie2 - 0.6}]
     pin REPL m4 $xrepl [expr {$ytie2 - 0.6}]
