@@ -106,11 +106,13 @@ proc draw_crovane_detector {} {
     set detector::drops {}
     set detector::tracks {}
     set detector::spines {}
+    set detector::reach {}
 
-    # Sink rows: two rows of eleven 4/16 units on one column grid. Row 2 (the lower) holds
-    # eight diodes, two kx units and one REPL unit under the bleed; row 1 holds the bleed
-    # at its centre with the REPL and kx units placed symmetrically about it, so the
-    # bleed-to-K ratio sees no linear gradient along the rows.
+    # Sink rows: two rows of eleven 4/16 units on one column grid. The upper row has the
+    # bleed at its centre, with four REPL units, four kx units and two diodes mirrored about
+    # it. The lower row has eight diodes, two kx units and one REPL unit under the bleed.
+    # Every group is centred on the bleed's column, so a gradient along the rows leaves
+    # the bleed-to-K ratio alone.
     set lower {xmd1 xmd2 xmk7 xmd3 xmd4 xmk1 xmd5 xmd6 xmk8 xmd7 xmd8}
     set upper {xmk9 xmk2 xmd9 xmk10 xmk3 xmb xmk4 xmk11 xmd10 xmk5 xmk12}
     set sink [dict create]
@@ -135,6 +137,9 @@ proc draw_crovane_detector {} {
     set xunits [expr {$x0 + $pitch + $wclamp + $gap}]
     set xright [expr {$xunits + 12 * $pitch - $gap}]
     set xcentre [expr {$xunits + 5 * $pitch + $wunit / 2.0}]
+    set xkx [expr {$xcentre - 2.5}]
+    set xhold [expr {$xcentre + 0.5}]
+    set xrepl [expr {$xcentre + 2.5}]
 
     # Row 2, its channel and the tie below
     set ytie0 0
@@ -159,6 +164,7 @@ proc draw_crovane_detector {} {
     }
     set top [lindex [detector::mos xds4 $nmos $unit [expr {$x + $pitch}] $y row1 {VSS VSS VSS}] 3]
     set xswitch [expr {$x0 + $pitch + 20}]
+    set xvg [expr {$xswitch + 16}]
     detector::mos xmsw $nmos {w 4 l 1} $xswitch $y row1 {REPL RANGE kx}
     detector::mos xmcr $pmos {w 2 l 4 guard 1 topc 1} [expr {$xswitch + 5}] $y row1 {REPL VG VG}
     detector::mos xmcl $pmos {w 2 l 4 guard 1 topc 1} [expr {$xswitch + 20}] $y row1 {VSS VG HOLD}
@@ -227,20 +233,16 @@ proc draw_crovane_detector {} {
     detector::spine VSS $xvss {row2 row1 follow}
     along $xvss [expr {$ytie0 + 0.3}] $yvss
     detector::spine IBIAS $xibias {row2 row1}
-    detector::spine kx [expr {$xcentre - 2.5}] {row2 row1}
-    detector::spine HOLD [expr {$xcentre + 0.5}] {row1 follow}
-    detector::spine REPL [expr {$xcentre + 2.5}] {row2 row1 follow}
-    detector::spine VG [expr {$xswitch + 16}] {row2 row1}
+    detector::spine kx $xkx {row2 row1}
+    detector::spine HOLD $xhold {row1 follow}
+    detector::spine REPL $xrepl {row2 row1 follow}
+    detector::spine VG $xvg {row2 row1}
 
     set xrange [lindex [terminal xmsw G] 0]
     detector::extend row1 RANGE [expr {$xrange - 2}]
     detector::wire
 
     # Ports on the spines between tracks and on the tracks beside their vias; the two inner nets named
-    set xhold [expr {$xcentre + 0.5}]
-    set xrepl [expr {$xcentre + 2.5}]
-    set xkx [expr {$xcentre - 2.5}]
-    set xvg [expr {$xswitch + 16}]
     pin VSS m4 $xvss [expr {$ytie2 - 0.6}]
     pin IBIAS m4 $xibias [expr {$ytie1 - 0.6}]
     pin HOLD m4 $xhold [expr {$ytie2 - 0.6}]

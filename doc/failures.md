@@ -150,3 +150,31 @@ gmin and source stepping and fallen back to a transient start. The bench now
 gives starting guesses (.nodeset) for the servo's main nodes, converges by gmin
 stepping at every corner (58.6 deg at slow again), and fails outright if
 ngspice ever falls back to a transient start.
+
+## Clamp PMOS short of pSD at the gate's top end
+
+The detector's clamp PMOS (xmcr, xmcl) were first drawn in their guard rings
+with the top gate contact turned off, as the NMOS are, so that every terminal
+leaves from the bottom. The generator then drew the pSD only 0.04 um past the
+gate's top end, and the kit's deck reported pSD.i and pSD.i1 on both devices.
+They now keep the top gate contact, which brings the pSD back, and their gate
+via sits on it.
+
+## Channel track against the tie's via stack
+
+The lowest Metal3 track of each detector channel sat 0.3 um above the
+substrate tie, and the tie's via stack up to the VSS spine put its Metal3 pad
+0.2 um from that track (M3.b asks for 0.21 um). The tracks now start 0.6 um
+above the tie.
+
+## Hold capacitor left off HOLD
+
+The hold capacitor was first drawn as a 2 x 2 array of 18 um units, and the
+TopMetal1 run to HOLD stopped 0.4 um below the MIM, which broke MIM.e and left
+a TopMetal1 notch (TM1.b). When the units moved into one row of four beside
+the followers, to bring the block from 22,000 to 15,600 um2, the same run no
+longer met anything, because a single row of units has no tab below it. LVS
+saw the four merged units with their top plate on a net of its own. The run
+now goes up across the MIM edge into the last unit's plate, as the generator's
+own tab between rows does, and is as wide as the via's 2 um pad, since a
+1.64 um run on that pad left a notch under the plate.
