@@ -22,7 +22,7 @@ loop: setup
 	  | grep -E '^(amp_err_pct|fund_mv|settle_us|idd_ua)='
 
 # Magic draws each block from the kit's generators, then the resistor layers Magic leaves out are added
-LAYOUT_BLOCKS ?= tia servo
+LAYOUT_BLOCKS ?= tia servo integrator
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: setup
