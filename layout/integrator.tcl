@@ -73,13 +73,26 @@ proc integrator::row {index x y items} {
     return [list $x $top]
 }
 
-# Well tie of a guarded PMOS: a via on the ring's lower left corner, dropped to channel index
-proc integrator::ring {index net name} {
-    lassign [bounds $name] x0 y0
-    set x [expr {$x0 + 0.77}]
-    set y [expr {$y0 + 0.77}]
+# NWell of its own for a PMOS whose body is not VDD: a tie under the device, its via at the
+# left end dropped to channel index. The kit's guard ring leaves the gate ends short of pSD
+# and a 0.4 um device's strips short of the Metal1 area, so the ring is not used.
+proc integrator::well {index net name} {
+    lassign [bounds $name] x0 y0 x1 y1
+    set top [expr {$y0 - 0.3}]
+    tie n [expr {$x0 - 0.1}] [expr {$top - 0.6}] [expr {$x1 + 0.1}] $top
+    paint_box nwell [expr {$x0 - 0.8}] [expr {$top - 1.3}] [expr {$x1 + 0.8}] $y1
+    set x [expr {$x0 + 0.2}]
+    set y [expr {$top - 0.3}]
     via $x $y 1 2 0.3
     drop $index $net $x $y
+}
+
+# Metal1 widened outward on both strips of a 0.4 um device, for the Metal1 area
+proc integrator::widen {name} {
+    lassign [strips $name] xd xs
+    set y [lindex [terminal $name D] 1]
+    paint_box m1 [expr {$xd - 0.35}] [expr {$y - 0.13}] [expr {$xd + 0.13}] [expr {$y + 0.13}]
+    paint_box m1 [expr {$xs - 0.13}] [expr {$y - 0.13}] [expr {$xs + 0.35}] [expr {$y + 0.13}]
 }
 
 # Series strip of nx rhigh segments: links at alternating ends on Metal2, the two free ends
@@ -162,7 +175,6 @@ proc draw_crovane_integrator {} {
     set unit {w 2 l 10 nf 1}
     set mirror {w 4 l 40 nf 1}
     set pair {w 4 l 20 nf 1}
-    set small {w 0.4 l 2 nf 1 guard 1}
 
     # Mirror xm3/xm4, two rows of A B and B A between dummies
     set y [integrator::channel 0 0 {} {VSS d1 OUT} [list p $pside]]
@@ -212,18 +224,22 @@ proc draw_crovane_integrator {} {
         [list xms2 $pmos {w 2 l 0.4 nf 1} 0.3 tail s2 RANGE]]] - top
     paint_box nwell [expr {$left - 2.0}] $wellbottom [expr {$right + 0.3}] $top
 
-    # Devices with a body of their own, each in its guard ring: the EDGE diode on VTIA, the
-    # clamp and limit diodes on EDGE, the clamp on OUT and the limit on z
+    # Devices with a body of their own, each in a well of its own: the EDGE diode on VTIA,
+    # the clamp and limit diodes on EDGE, the clamp on OUT and the limit on z
+    set small {w 0.4 l 2 nf 1}
     set y [integrator::channel 5 $top {pd RANGE} {EDGE VTIA clamp_gate limit_gate OUT z VSS}]
-    set y [expr {$y + 0.5}]
-    lassign [integrator::row 5 $left $y [list \
-        [list xme $pmos {w 5 l 2 nf 4 guard 1} 3 EDGE VTIA EDGE] \
+    set y [expr {$y + 2.2}]
+    lassign [integrator::row 5 [expr {$left + 1.0}] $y [list \
+        [list xme $pmos {w 5 l 2 nf 4} 3 EDGE VTIA EDGE] \
         [list xmcd $pmos $small 3 clamp_gate EDGE clamp_gate] \
         [list xmzd $pmos $small 3 limit_gate EDGE limit_gate] \
         [list xmcl $pmos $small 3 VSS OUT clamp_gate] \
-        [list xmzc $pmos {w 1.3 l 2 nf 1 guard 1} 3 VSS z limit_gate]]] - top
+        [list xmzc $pmos {w 1.3 l 2 nf 1} 3 VSS z limit_gate]]] - top
     foreach {name net} {xme VTIA xmcd EDGE xmzd EDGE xmcl OUT xmzc z} {
-        integrator::ring 5 $net $name
+        integrator::well 5 $net $name
+    }
+    foreach name {xmcd xmzd xmcl} {
+        integrator::widen $name
     }
 
     # Top channel, then Cint and the resistors above it
@@ -255,7 +271,7 @@ proc draw_crovane_integrator {} {
     set xe [dict get $bank EDGE]
     run m5 1 $xe [expr {$ycap + 1.0}] $xe [expr {$ycap - 1.5}]
     via $xe [expr {$ycap - 1.5}] 4 5
-    run m6 2 $xz [expr {$ycap + 0.5}] $xz [expr {$ycap - 4.0}]
+    run m6 1.64 $xz [expr {$ycap + 0.1}] $xz [expr {$ycap - 4.0}]
     via $xz [expr {$ycap - 4.0}] 4 6
     set ports {INP 0.5 INN 0.5 RANGE 0.5 VTIA 0.5}
     set tops [integrator::wire $bank [dict create EDGE [expr {$ycap - 1.5}] z [expr {$ycap - 4.0}]] $ports]
