@@ -15,6 +15,7 @@ namespace eval integrator {
 proc integrator::channel {index bottom ups downs {tie ""}} {
     variable pitch
     variable tracks
+    variable risers
     set y [expr {$bottom + 0.6}]
     foreach net [concat $ups $downs] {
         dict set tracks [list $index $net] [snap $y]
@@ -28,7 +29,7 @@ proc integrator::channel {index bottom ups downs {tie ""}} {
         tie $kind [expr {$left - 1.3}] $ytie $right [expr {$ytie + 0.6}]
         via [expr {$left - 1.0}] [expr {$ytie + 0.3}] 1 2 0.3
         set net [expr {$kind eq "p" ? "VSS" : "VDD"}]
-        lappend ::integrator::risers [list $index $net [expr {$left - 1.0}] [expr {$ytie + 0.3}]]
+        lappend risers [list $index $net [expr {$left - 1.0}] [expr {$ytie + 0.3}]]
         set top [expr {$ytie + 0.6}]
     }
     return [expr {$top + 0.7}]
@@ -246,9 +247,9 @@ proc draw_crovane_integrator {} {
     set y [integrator::channel 6 $top {EDGE clamp_gate limit_gate} {tail s1 s2 OUT z}]
     set ycap [expr {$y + 5.0}]
 
-    # rhigh strips. Each segment adds two heads of about 160 Ohm (317 Ohm, or 0.098 um of
-    # strip, per extra segment at tt), so every strip is drawn that much shorter than the
-    # schematic's length and simulates at its resistance.
+    # rhigh strips. The kit's model puts a head of about 160 Ohm on each end of every segment
+    # (317 Ohm, or 0.098 um of strip, per extra segment at tt), so each strip is drawn 0.098 um
+    # shorter per extra segment and simulates at the schematic's resistance.
     set xz [dict get $bank z]
     set xres [expr {$xz - 13.1 + 106.6 + 4.0}]
     lassign [integrator::strip 6 xrd1 102.05 14 $xres [expr {$y + 0.5}] s1 tail] - - x

@@ -150,3 +150,29 @@ gmin and source stepping and fallen back to a transient start. The bench now
 gives starting guesses (.nodeset) for the servo's main nodes, converges by gmin
 stepping at every corner (58.6 deg at slow again), and fails outright if
 ngspice ever falls back to a transient start.
+
+## Guard rings on the integrator's odd-body PMOS
+
+Five PMOS in the integrator have bodies other than VDD (xme on VTIA, xmcd and
+xmzd on EDGE, xmcl on OUT, xmzc on z). They were first drawn with the
+generator's own guard ring and no lower gate contact, and the kit's KLayout
+deck then reported eight gate ends short of their pSD enclosure (pSD.i1) and
+the six strips of the 0.4 um devices under the Metal1 area (M1.d). Each of
+these devices now sits in an NWell of its own with a tie strip under it, and
+the strips of the 0.4 um devices have their Metal1 widened outward.
+
+## Cint's z lead against the MIM
+
+The TopMetal1 lead that takes Cint's top plate down to the z spine was first
+2 um wide and reached 0.5 um into the array beside the generator's 1.64 um
+tab. That left a notch (TM1.b) and came within 0.6 um of the MIM (MIM.e). The
+lead is now as wide as the tab and starts at the array's edge.
+
+## Integrator bench held OUT with a bench loop
+
+The first integrator-alone bench held OUT below EDGE with a high-gain bench
+loop onto INN. On the 500 mV range at the slow corner the operating point
+settled on a false solution with INN near 1 kV, and the unity-gain measure
+found no crossing. OUT is now held through a 1 GH inductor from a source
+0.3 V below EDGE. That fixes the DC level without a loop and is open at every
+frequency swept.
