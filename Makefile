@@ -85,7 +85,7 @@ mismatch-groups: setup
 	mkdir -p build
 	for group in $(MISMATCH_GROUPS); do \
 	  python3 -m meas.mismatch cells $$group build/mm_cells/$$group || exit 1; \
-	  signoff sim $(CONFIG) setpoint --corner tt --samples $(MISMATCH_SAMPLES) -j 4 --schematic \
+	  signoff sim $(CONFIG) setpoint --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --schematic \
 	    -D cells=build/mm_cells/$$group --out build/mm_$$group > build/mm_$$group.txt; \
 	done
 	{ echo "# Setpoint mismatch by device group"; echo; \

@@ -1,0 +1,136 @@
+# Layout of the core
+
+The four core blocks (TIA, detector, servo and integrator) are drawn in Magic
+from the kit's own device generators. `make layout` runs `layout/core.tcl`,
+which sources `layout/<block>.tcl` for each block in `LAYOUT_BLOCKS`, calls its
+`draw_crovane_<block>` and writes `build/layout/crovane_<block>.magic.gds`.
+`layout/fix_gds.py` then adds the EXTBlock layer that Magic leaves off the
+rppd and rhigh resistors, and rhigh's nSD. `layout/png.py` makes the pictures
+in this folder. The driver, bias and ladder are still schematics, and no top
+level is drawn.
+
+`core.tcl` holds a few helpers that place a generator cell with its bounding
+box at a given point, find its terminals from the generator's labels, and
+paint straight metal runs and vias. The servo's script keeps its own small
+set of the same kind in a namespace. There is no router. Every block is its
+own cell with its ports labelled on metal, and the benches that probe an
+internal node (the integrator's z and EDGE) find it under its schematic name.
+
+Every configuration in `signoff/` reads the GDS, so `make layout` must run
+before `signoff`. `signoff/crovane.toml` simulates the four blocks from their
+extracted netlists in every bench, and each block has a configuration of its
+own that runs DRC in the kit's KLayout deck, LVS with netgen and one row on
+that block alone.
+
+| Block | Area (um2) | Extracted wiring | Own row | Picture |
+|---|---|---|---|---|
+| crovane_tia | 9,890 | 220 fF | op-amp phase margin, TIA alone | layout_tia.png |
+| crovane_detector | 15,593 | 496 fF | HOLD less REPL at the setpoint | layout_detector.png |
+| crovane_servo | 41,402 | 1,104 fF | preset loop phase margin | layout_servo.png |
+| crovane_integrator | 36,082 | 1,400 fF | unity-gain frequency gm / 2 pi Cint | layout_integrator.png |
+
+Areas are from each block's own `signoff run`, and the wiring is the sum of the
+capacitors in its extracted netlist. The figures of the
+rows are in the README.
+
+## TIA
+
+The transistors sit in rows under the capacitors. From the bottom there is a
+substrate tie, the NMOS mirror, the input pair, a second tie and the VDD well.
+The mirror holds a dummy, three tail units, the bias diode xm0, three more
+tail units and a dummy, so the tail is centred on xm0. The input pair is
+interdigitated as xm1 xm2 xm2 xm1 between dummies, and so is the PMOS mirror
+(xm3 xm4 xm4 xm3). xm7 and xm6 stand on the OUT trunk to the right, with the
+Miller resistor beside them. The triode has its own VTIA well at the left,
+next to the 50 kOhm bound, which is eight 12 um rppd segments in series.
+
+Cf is four 22.35 um units in parallel because the generator stops at 30 um a
+side. Cc and the two bootstrap caps are single units. Each MIM's top plate
+(TopMetal1), which its bottom plate shields from the substrate, goes to the
+node that the schematic names first: IN for Cf, nc for Cc and VCTRL for the
+bootstrap caps. Metal 3 runs along the rows and metal 4 between them.
+
+The TIA-alone bench (`benches/tia_alone.sp`) opens the op-amp loop between
+OUT and FB. It loads the sense node with the 2 pF pad, C0 and the 2 pF
+cancellation capacitor (the last two returned to ground rather than to the
+driver) and OUT with the driver's coupling capacitor into its gate. VCTRL
+comes through 8 MOhm, VTIA through 1.08 kOhm, and IBIAS from 2 uA with
+20 MOhm across it. This is harsher than the whole loop's TIA bench, which
+reads 4 to 6 degrees more at each corner, mostly because C0 and the
+cancellation capacitor return to ground here.
+
+The planted layout fault, `tests/faults/tia_n1_via.patch`, leaves out the via
+that lands the n1 trunk on the PMOS mirror's gates. `signoff run
+signoff/crovane_tia.toml` applies it to a copy, and LVS reports the open.
+
+## Detector
+
+The detector's accuracy rests on the follower pair and on the ratio of the K
+replica sinks to the bleed, so those set the floorplan. The twenty-two 4/16
+sink units lie in two rows on one column grid between dummies. The bleed xmb
+is at the centre of the upper row, with four REPL units, four kx units and
+two diodes mirrored about it. The lower row has eight diodes, two kx units
+and one REPL unit under the bleed. xmcs (l=80u) sits in the lower row, and
+the range switch and the two clamp PMOS, each in its own well, sit above it.
+
+The followers xmf and xmr are each two 10/10 pieces, drawn dummy A B B A dummy
+and centred over the bleed. LVS merges the pieces back to w=20u. The hold
+capacitor is four 18 um MIM units in one row, with HOLD on the top plate.
+DRIVE appears only in the follower channel, on the track furthest from HOLD.
+About 50 fF of the extracted wiring is on HOLD.
+
+The detector-alone bench (`benches/detector_alone.sp`) drives DRIVE with a
+1 MHz sine of exactly the 150 mV setpoint on VCM and puts VSET 150 mV above
+VCM. HOLD less REPL over the last 10 of 60 cycles is the detector's error at
+balance, and its limit of 7.5 mV is 5% of the setpoint.
+
+## Servo
+
+The devices sit in rows, placed from their bounding boxes, and every row
+drops its pins on Metal2 into a channel of Metal3 tracks below it. Metal4
+spines join a net's tracks, in a bank left of the rows, or straight over the
+devices for the mirror, tail and replica nodes. The MIM capacitors are at the
+left, built from units of at most 30 um a side, with their top plates on the
+integrator, filtered and preset nodes.
+
+- Each OTA pair and each PMOS mirror is one ABBA device of four fingers with a
+  shared source, between two dummies, and each mirror sits above its pair.
+- The 75 bias mirror units lie in three adjacent rows. The reference (xmb) is
+  in the middle row between xmpt and xmrs, and xmos is split over the rows
+  above and below.
+- The rhigh filter is 30 segments of 45 um. The replica load is six straight
+  232 um rppd units, the driver's own unit, so the driver's load must also be
+  drawn as straight 232 um units to keep the ratio of 30 (doc/failures.md
+  shows what segments cost).
+- The 30 fF estimate of the BIAS route is xw7 in `cells/crovane.spice`, and a
+  cparasitic on the servo output in the benches that place the servo without
+  the top level, since LVS compares drawn devices only.
+
+The preset loop (preset OTA, replica follower, replica driver) is a feedback
+amplifier inside the servo. `benches/servo_preset.py` cuts the extracted or
+schematic netlist open at the replica follower's gate and runs
+`benches/servo_preset.sp` with a Middlebrook injection there, so its phase
+margin is the servo's own row at every corner.
+
+## Integrator
+
+The input pair is xm1a xm2a xm2b xm1b (4 um each) between dummies, and the
+mirror is a 2 x 2 common centroid (xm3a xm4a over xm4b xm3b) with dummies.
+The bias row is a dummy, xmn2, xmb1, xmb2, xmn1, xmb3, xmzb, xmb4, xmb5, xmn3
+and a dummy, then xmcb, and the tail mirror is a dummy, xmpd, xmt and a
+dummy. The five PMOS whose body is not VDD (xme, xmcd, xmzd, xmcl and xmzc)
+each sit in an NWell of their own with a tie strip under it.
+
+Cint is 16 units of 25 um, exactly 10,000 um2, with its top plate on z and
+the bottom plate, which shields it from the substrate, on EDGE. The rhigh
+resistors are drawn as series strips. Each extra strip adds a head of about
+317 Ohm in the kit's model, equal to 0.098 um of strip at tt, so each strip
+is drawn that much shorter: xrd1 and xrd2 are 14 strips of 102.05 um, and
+xrz is 30 strips of 97.905 um. xrd1 and xrd2 sit side by side in the same
+orientation.
+
+The integrator-alone bench (`benches/integrator_alone.sp`) measures the
+unity-gain frequency from the differential input to z on the 150 mV range,
+with the inputs at 0.7 V and 200 nA into IBIAS. OUT is held 0.3 V below EDGE
+through a 1 GH inductor, which fixes its DC level and is open across the
+sweep. The 500 mV range's figure is printed beside it without a row.
