@@ -204,3 +204,14 @@ settled on a false solution with INN near 1 kV, and the unity-gain measure
 found no crossing. OUT is now held through a 1 GH inductor from a source
 0.3 V below EDGE. That fixes the DC level without a loop and is open at every
 frequency swept.
+
+## Extracted benches eight times slower
+
+With the TIA and the servo extracted, one setpoint sample took 8.5 minutes
+against 73 s on the schematics. Magic's extraction couples nearly every pair
+of a block's nets with a capacitor (448 coupling capacitors among about 60
+nets in the integrator), and ngspice's default sparse solver then filled the
+matrix in from 1,361 to 18,752 non-zeroes, so each iteration cost eight times
+as much. A 20 us slice of the setpoint bench ran in 59.6 s with the default
+solver and in 7.5 s with KLU, with the same time steps. Every configuration
+now asks ngspice for KLU.
