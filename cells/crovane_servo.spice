@@ -15,8 +15,8 @@ xclp filtered VSS cap_cmim w=33u l=33u
 * servo OTA
 xm1 mirror filtered tail VSS sg13_hv_nmos w=10u l=10u         $ large pair for offset
 xm2 integrator VCM tail VSS sg13_hv_nmos w=10u l=10u
-xm3 mirror mirror VDD VDD sg13_hv_pmos w=3u l=3u               $ small mirror gate, quick recovery after overload
-xm4 integrator mirror VDD VDD sg13_hv_pmos w=3u l=3u
+xm3 mirror mirror VDD VDD sg13_hv_pmos w=6u l=6u               $ at 3 by 3 um its offset was the largest share of setpoint sigma
+xm4 integrator mirror VDD VDD sg13_hv_pmos w=6u l=6u
 
 * Ccomp returns to PRESET rather than VSS, so the integrator starts at the replica's gate voltage and only integrates the residual.
 xccomp integrator preset cap_cmim w=115u l=115u

@@ -309,7 +309,7 @@ proc draw_crovane_servo {} {
     # Sizes, as in the schematic. Pairs and mirrors are drawn as two fingers a side
     # (ABBA), the bias mirror as unit fingers, long resistors as equal segments.
     set pair_w 10;    set pair_l 10      ;# xm1 xm2
-    set mirror_w 3;   set mirror_l 3     ;# xm3 xm4
+    set mirror_w 6;   set mirror_l 6     ;# xm3 xm4
     set ppair_w 4;    set ppair_l 2      ;# xm5 xm6
     set pmirror_w 4;  set pmirror_l 4    ;# xm7 xm8
     set unit_w 2;     set unit_l 2       ;# bias mirror unit
