@@ -175,8 +175,9 @@ unless a row names another run.
      - Setpoint mismatch margin. 30 samples gave sigma 2.84% against 3%.
      - Binding row at risk
      - Sampling one group of devices at a time (doc/mismatch_groups.md)
-       found the detector followers and the integrator's pair and mirror on
-       top. Each of them now has four times its area.
+       put the detector followers, the integrator's pair and mirror and the
+       servo's mirror on top. Each of them now has four times its area, and
+       30 samples on the extracted core give 1.36% (doc/mismatch.md).
      - setpoint_mismatch
    * - R18
      - The loop runs 0.22 to 0.31% below fs at Q of 200, a loop phase of 45

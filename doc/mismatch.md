@@ -1,0 +1,65 @@
+# Setpoint mismatch
+
+The untrimmed setpoint error on the 150 mV range is sampled at tt in the
+setpoint bench, which starts the whole loop near balance and reads the settled
+amplitude after 400 us. The row asks for a sigma of at most 3% over 30
+samples, and we aimed at 2.2% to keep a margin for the uncertainty of a
+30-sample sigma (about 13%).
+
+## Where it comes from
+
+The amplitude settles where the detector's HOLD equals its replica REPL, so
+every offset between the two sides of the detector, of the integrator that
+compares them, and of the servo that sets DRIVE's DC against VCM moves the
+peak of DRIVE. One millivolt is 0.67% of the 150 mV setpoint.
+
+`make mismatch-groups` writes cell copies with the kit's mismatch switched off
+(mm_ok=0) on every device outside one group and samples the setpoint bench on
+the schematics with each copy. The kit draws its Gaussians in turn for the
+devices whose mismatch is on, so each group is an independent set of samples.
+`doc/mismatch_groups.md` holds the table of the last pass, with 8 samples a
+group, made after the resizes below.
+
+| Group | Sigma, 8 samples |
+|---|---|
+| Servo OTA pair | 0.54% |
+| Servo OTA mirror (6 by 6 um) | 0.48% |
+| Detector sinks, K units, bleed, clamp | 0.45% |
+| Integrator mirror | 0.45% |
+| Integrator input pair and degeneration | 0.39% |
+| Detector follower pair | 0.38% |
+| Ladder and setpoint mux | 0.29% |
+| Everything else | 0.27% together |
+| Root sum of squares | 1.17% |
+| All devices together | 1.77% |
+
+An earlier pass of the same target, run with the servo mirror still at 3 by
+3 um, gave that mirror 0.97%, the largest share. A first pass with 16 samples
+a group, on the design before any resize, had put the detector followers
+(1.32%), the integrator mirror (1.11%) and the integrator pair (0.98%) on top.
+
+With 8 samples a group the sigmas are known only to about 25%, and the
+all-device figure is above the root sum of squares of the groups by more than
+that. We did not find why. In the one sample we looked into (30-sample run 2
+below, sample 14, +8.4%) DRIVE's DC sat 4.2 mV under VCM and the follower's
+gate-source voltage at the peak was 11.7 mV above the replica's at balance.
+We did not trace it further, because run 3 below no longer shows such a
+tail.
+
+## Attempts
+
+| Run | Change | Netlists | Samples | Mean | Sigma | Worst |
+|---|---|---|---|---|---|---|
+| 1 | none (the review's figure) | schematics | 30 | -2.0% | 2.84% | -8.5% |
+| 2 | integrator pair (8/20) and mirror (8/40), then detector followers (20/10), each four times its area | TIA and servo extracted | 30 | 1.85% | 2.34% | 8.35% |
+| 3 | servo mirror 6/6, four times its area | all four core blocks extracted | 30 | 1.70% | 1.36% | 3.97% |
+
+Run 2 and run 3 are `signoff sim signoff/crovane.toml setpoint --corner tt
+--samples 30`, the same draw as the CI run. Extraction renumbers the devices,
+so the draws of runs 2 and 3 fall on different devices and are not paired
+samples. The mean is the systematic error at tt, which the corner rows hold.
+
+Each larger device costs a little elsewhere. The servo mirror's gate now
+takes longer to recover from the start-up overload, so DRIVE's DC reaches VCM
+within 15 mV in 63 us at tt instead of 46 us (servo_loop, extracted servo),
+which the loop's settling absorbs.
