@@ -2,9 +2,9 @@
 ## Reading the record
 
 Every block keeps working at the four crossings. The settling rows hold with
-at least 300 us to spare, and the overshoot of the per-cycle amplitude stays
-at 12 to 21%, also when the supply ramps up over 50 us. The amplitude error
-is inside 2.1% on both ranges.
+about 300 us to spare, and the overshoot of the per-cycle amplitude stays
+at 11 to 21%, also when the supply ramps up over 50 us. The amplitude error
+is inside 2% on both ranges.
 
 Two rows read outside their limits here, and neither is a row at these
 corners:
