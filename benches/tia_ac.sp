@@ -10,7 +10,7 @@ rint ib_int 0 5meg
 
 * VCTRL from a bench source through the integrator's own source resistance
 vctl ctlsrc 0 1.0
-rctl ctlsrc vctrl 8meg
+rctl ctlsrc vctrl 6meg
 
 xtia vdd 0 sense tiaout tiaout vtia vctrl ib_tia crovane_tia
 xdriver vdd 0 tiaout bias drive sense crovane_driver

@@ -13,7 +13,7 @@ cib ib 0 50f
 
 * VCTRL from a bench source through the integrator's own source resistance
 vctl ctlsrc 0 1.0
-rctl ctlsrc vctrl 8meg
+rctl ctlsrc vctrl 6meg
 
 * TIA with its op-amp loop opened between OUT and FB
 xtia vdd 0 in out fb vtia vctrl ib crovane_tia

@@ -11,7 +11,7 @@ rint ib_int 0 5meg
 
 * VCTRL from a bench source through the integrator's own source resistance
 vctl ctlsrc 0 1.0
-rctl ctlsrc vctrl 8meg
+rctl ctlsrc vctrl 6meg
 
 * TIA with its op-amp loop opened between OUT and FB
 xtia vdd 0 sense out tiaout vtia vctrl ib_tia crovane_tia

@@ -33,8 +33,10 @@ xm4 OUT d1 VSS VSS sg13_hv_nmos w=8u l=40u
 
 * Zero and integrating capacitor, returned to the triode's turn-on edge.
 * EDGE copies the triode from VTIA, so VCTRL powers up with the triode just
-* off and a supply step never reaches the triode's gate.
-xrz OUT z VSS rhigh w=0.5u l=2940u b=0
+* off and a supply step never reaches the triode's gate. Rz is 6 MOhm
+* because the triode gate's 2.3 pF bootstrap sits behind it: at 8 MOhm
+* the setpoint step at slow overshot by 32%.
+xrz OUT z VSS rhigh w=0.5u l=2205u b=0
 xcint z EDGE cap_cmim w=100u l=100u
 xme EDGE EDGE VTIA VTIA sg13_hv_pmos w=20u l=2u
 xmn2 EDGE IBIAS VSS VSS sg13_hv_nmos w=2u l=10u

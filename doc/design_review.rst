@@ -68,7 +68,7 @@ unless a row names another run.
    * - R7
      - A 1 uA integrator tail needs 390 pF of Cint.
      - Area
-     - 40 nA tail, 15 pF and 8 MOhm of rhigh.
+     - 40 nA tail, 15 pF and 8 MOhm of rhigh (6 MOhm since R21).
      - cells/crovane_integrator.spice; olstep
    * - R8
      - Cint returned to VDD puts a supply step on VCTRL.
@@ -204,8 +204,12 @@ unless a row names another run.
      - The triode-gate bootstrap puts about 2.3 pF behind Rz, a pole near the
        amplitude loop's crossover.
      - Loop damping
-     - No change. A 4% setpoint step up and down after settling, on both
-       ranges at every corner, shows how well the loop is damped. Its
-       overshoot stays far under the 25% at which the bootstrap would be
-       isolated.
+     - A 4% setpoint step up and down after settling, on both ranges at
+       every corner, shows how well the loop is damped. With Rz at 8 MOhm
+       the step up at slow on the 150 mV range overshot by 32% (schematic).
+       The pole that the bootstrap puts behind Rz moves up as Rz falls,
+       while the crossover, set by the proportional gain above the zero,
+       moves down, so Rz is now 6 MOhm and the same step overshoots by 17%.
+       At 4 MOhm it overshot by 0.3%, but the 500 mV start-up at slow then
+       settled 27 us later.
      - setpoint_step_150 and setpoint_step_500

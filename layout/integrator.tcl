@@ -254,7 +254,7 @@ proc draw_crovane_integrator {} {
     set xres [expr {$xz - 13.1 + 106.6 + 4.0}]
     lassign [integrator::strip 6 xrd1 102.05 14 $xres [expr {$y + 0.5}] s1 tail] - - x
     lassign [integrator::strip 6 xrd2 102.05 14 [expr {$x + 2.0}] [expr {$y + 0.5}] tail s2] - - x
-    integrator::strip 6 xrz 97.905 30 [expr {$x + 2.0}] [expr {$y + 0.5}] OUT z
+    integrator::strip 6 xrz 100.135 22 [expr {$x + 2.0}] [expr {$y + 0.5}] OUT z
 
     # Cint, 16 units of 25 um. The top plate takes z, the high-impedance node, so the
     # bottom plate on EDGE (a diode node) shields it from the substrate.

@@ -45,7 +45,7 @@ extracted layouts.
 | crovane_driver | degenerated NMOS common source into 12 kOhm of rppd, Cc and Rb on the gate, C0 cancellation | VDD VSS IN BIAS OUT CANCEL |
 | crovane_servo | 5T OTA DC servo with low-pass and a buffered output, Ccomp returned to a replica preset | VDD VSS DRIVE VCM OUT IBIAS |
 | crovane_detector | NMOS peak follower, 2 pF hold, bleed, replica at K times the hold current, HOLD clamp | VDD VSS DRIVE VSET RANGE HOLD REPL IBIAS |
-| crovane_integrator | PMOS-input 5T OTA into 8 MOhm and 15 pF, returned to the triode's turn-on edge | VDD VSS INP INN OUT VTIA RANGE IBIAS |
+| crovane_integrator | PMOS-input 5T OTA into 6 MOhm and 15 pF, returned to the triode's turn-on edge | VDD VSS INP INN OUT VTIA RANGE IBIAS |
 | crovane_bias | self-cascoded beta multiplier with start-up | VDD VSS IB_TIA IB_SERVO IB_DET IB_INT |
 | crovane_ladder | 40-unit rppd ladder, RANGE inverter and transmission-gate mux | VDD VSS REF RANGE VTIA VCM VSET |
 

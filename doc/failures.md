@@ -215,3 +215,25 @@ matrix in from 1,361 to 18,752 non-zeroes, so each iteration cost eight times
 as much. A 20 us slice of the setpoint bench ran in 59.6 s with the default
 solver and in 7.5 s with KLU, with the same time steps. Every configuration
 now asks ngspice for KLU.
+
+## Setpoint step taken before the loop had settled
+
+The step benches started the loop with VCTRL and Cint at the typical balance
+(1.155 V) and stepped the setpoint at 300 us. At slow the balance is about
+1.08 V, and Cint only comes down with the loop's slow pole (about 170 us,
+near the Rz Cint zero), so at 300 us the amplitude was still falling by a few
+mV. The step read 2.6% instead of 3.5% and the overshoot 67% of it on the
+150 mV range (87% on the 500 mV range). The steps now come at 450 us and
+700 us, and the run ends at 950 us.
+
+## Setpoint step overshoot at slow
+
+Once the step came after settling, the step up at slow on the 150 mV range
+still overshot by 32% of the step, on the schematic. The triode gate's
+bootstrap puts about 2.3 pF behind Rz, a pole only 6.5 times above the zero
+whatever Rz is, and at slow the plant's gain pushes the crossover toward it.
+Above the zero the crossover follows the proportional gain gm Rz, so a lower
+Rz moves the crossover down and the pole up. With 6 MOhm the overshoot was
+17% and with 4 MOhm 0.3%, and the start-up overshoot at tt on the 150 mV
+range fell from 28.5% to 22.0% and 24.8%. At 4 MOhm the 500 mV loop at slow
+settled in 386 us against 359 us at 6 MOhm, so Rz is 6 MOhm.

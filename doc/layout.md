@@ -54,7 +54,7 @@ The TIA-alone bench (`benches/tia_alone.sp`) opens the op-amp loop between
 OUT and FB. It loads the sense node with the 2 pF pad, C0 and the 2 pF
 cancellation capacitor (the last two returned to ground rather than to the
 driver) and OUT with the driver's coupling capacitor into its gate. VCTRL
-comes through 8 MOhm, VTIA through 1.08 kOhm, and IBIAS from 2 uA with
+comes through 6 MOhm, VTIA through 1.08 kOhm, and IBIAS from 2 uA with
 20 MOhm across it. This is harsher than the whole loop's TIA bench, which
 reads 4 to 6 degrees more at each corner, mostly because C0 and the
 cancellation capacitor return to ground here.
@@ -126,7 +126,7 @@ the bottom plate, which shields it from the substrate, on EDGE. The rhigh
 resistors are drawn as series strips. Each extra strip adds a head of about
 317 Ohm in the kit's model, equal to 0.098 um of strip at tt, so each strip
 is drawn that much shorter: xrd1 and xrd2 are 14 strips of 102.05 um, and
-xrz is 30 strips of 97.905 um. xrd1 and xrd2 sit side by side in the same
+xrz is 22 strips of 100.135 um. xrd1 and xrd2 sit side by side in the same
 orientation.
 
 The integrator-alone bench (`benches/integrator_alone.sp`) measures the
