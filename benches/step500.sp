@@ -12,19 +12,21 @@ rrange vsrc range 1k
 * Setpoint step. Currents through 1 MOhm into the 500 mV tap and out of VCM
 * move VSET by about 20 mV and leave VCM where it was (1.48 uA in, 0.39 uA
 * out on the 4.94 kOhm units); each source rests at its tap's own level.
-vup up 0 pwl(0 1.816 450u 1.816 451u 3.296 700u 3.296 701u 1.816)
+vup up 0 pwl(0 1.816 300u 1.816 301u 3.296 550u 3.296 551u 1.816)
 rup up xdut.xladder.set500 1meg
-vdown down 0 pwl(0 1.293 450u 1.293 451u 0.908 700u 0.908 701u 1.293)
+vdown down 0 pwl(0 1.293 300u 1.293 301u 0.908 550u 0.908 551u 1.293)
 rdown down xdut.vcm 1meg
 
 xres drive sense 0 resonator kick=100
 xdut vdd 0 ref range sense drive crovane
+* VCTRL and Cint start at vbal, which each row sets to its corner's balance,
+* since Cint would otherwise still be settling at the first step
 .ic v(xdut.vctrl)={vbal} v(xdut.xintegrator.z)={vbal}
 
 .control
 set num_threads=1
 save v(drive) v(xdut.vctrl)
-tran 5n 950u 0 10n
+tran 5n 800u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata step.dat v(drive) v(xdut.vctrl)

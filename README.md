@@ -55,7 +55,18 @@ open the op-amp loop. CANCEL is joined to SENSE.
 
 ## Results
 
-RESULTS_TABLE
+Every row was run twice at tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V,
+-40 C) and fast (ff, bcs passives, 3.6 V, 105 C). The extracted figures (ext)
+come from CI's `signoff run signoff/crovane.toml` on a clean clone, with the
+TIA, detector, servo and integrator simulated from their extracted layouts
+and the driver, bias and ladder as schematics. The schematic figures (sch)
+come from `signoff sim signoff/crovane.toml ... --schematic` on the same
+circuit, with every block a schematic. The mismatch row is 30 fixed-seed
+samples at tt in both runs, but extraction renumbers the devices, so the two
+runs draw different samples. A row that states one corner has its figure
+only there.
+
+RESULTS_GENERATED
 
 ## Layout
 

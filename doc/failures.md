@@ -223,8 +223,10 @@ The step benches started the loop with VCTRL and Cint at the typical balance
 1.08 V, and Cint only comes down with the loop's slow pole (about 170 us,
 near the Rz Cint zero), so at 300 us the amplitude was still falling by a few
 mV. The step read 2.6% instead of 3.5% and the overshoot 67% of it on the
-150 mV range (87% on the 500 mV range). The steps now come at 450 us and
-700 us, and the run ends at 950 us.
+150 mV range (87% on the 500 mV range). At fast, where the balance is about
+1.26 V, the amplitude was still rising at the step. Each corner now has a row
+of its own that starts VCTRL and Cint at that corner's balance (vbal, read
+from the settled loop runs on the extracted core).
 
 ## Setpoint step overshoot at slow
 
