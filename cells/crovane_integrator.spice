@@ -33,9 +33,9 @@ xm4 OUT d1 VSS VSS sg13_hv_nmos w=8u l=40u
 
 * Zero and integrating capacitor, returned to the triode's turn-on edge.
 * EDGE copies the triode from VTIA, so VCTRL powers up with the triode just
-* off and a supply step never reaches the triode's gate. Rz is 6 MOhm
-* because the triode gate's 2.3 pF bootstrap sits behind it: at 8 MOhm
-* the setpoint step at slow overshot by 32%.
+* off and a supply step never reaches the triode's gate. The triode gate's
+* 2.3 pF bootstrap puts a pole behind Rz; at 8 MOhm the start-up overshoot
+* at tt on the 150 mV range was 28.5%, at 6 MOhm 22%.
 xrz OUT z VSS rhigh w=0.5u l=2205u b=0
 xcint z EDGE cap_cmim w=100u l=100u
 xme EDGE EDGE VTIA VTIA sg13_hv_pmos w=20u l=2u

@@ -205,11 +205,10 @@ unless a row names another run.
        amplitude loop's crossover.
      - Loop damping
      - A 4% setpoint step up and down after settling, on both ranges at
-       every corner, shows how well the loop is damped. With Rz at 8 MOhm
-       the step up at slow on the 150 mV range overshot by 32% (schematic).
-       The pole that the bootstrap puts behind Rz moves up as Rz falls,
-       while the crossover, set by the proportional gain above the zero,
-       moves down, so Rz is now 6 MOhm and the same step overshoots by 17%.
-       At 4 MOhm it overshot by 0.3%, but the 500 mV start-up at slow then
-       settled 27 us later.
+       every corner, shows how well the loop is damped, each corner started
+       at its own balance. The pole that the bootstrap puts behind Rz moves
+       up as Rz falls, while the crossover, set by the proportional gain
+       above the zero, moves down. Rz is now 6 MOhm, which cut the start-up
+       overshoot at tt on the 150 mV range from 28.5% to 22% (schematic).
+       The bootstrap is not isolated, because no step overshoots by 25%.
      - setpoint_step_150 and setpoint_step_500

@@ -228,14 +228,15 @@ mV. The step read 2.6% instead of 3.5% and the overshoot 67% of it on the
 of its own that starts VCTRL and Cint at that corner's balance (vbal, read
 from the settled loop runs on the extracted core).
 
-## Setpoint step overshoot at slow
+## Start-up overshoot at tt and the pole behind Rz
 
-Once the step came after settling, the step up at slow on the 150 mV range
-still overshot by 32% of the step, on the schematic. The triode gate's
-bootstrap puts about 2.3 pF behind Rz, a pole only 6.5 times above the zero
-whatever Rz is, and at slow the plant's gain pushes the crossover toward it.
-Above the zero the crossover follows the proportional gain gm Rz, so a lower
-Rz moves the crossover down and the pole up. With 6 MOhm the overshoot was
-17% and with 4 MOhm 0.3%, and the start-up overshoot at tt on the 150 mV
-range fell from 28.5% to 22.0% and 24.8%. At 4 MOhm the 500 mV loop at slow
-settled in 386 us against 359 us at 6 MOhm, so Rz is 6 MOhm.
+With the larger detector followers and servo mirror, the 150 mV loop at tt
+overshot by 28.5% at start-up on the schematic, above the aim of 25%. The
+triode gate's bootstrap puts about 2.3 pF behind Rz, a pole only 6.5 times
+above the zero whatever Rz is. Above the zero the crossover follows the
+proportional gain gm Rz, so a lower Rz moves the crossover down and the pole
+up. With 6 MOhm the overshoot was 22.0% and with 4 MOhm 24.8%, and at 4 MOhm
+the 500 mV loop at slow settled in 386 us against 359 us at 6 MOhm, so Rz is
+6 MOhm. The same three values gave a step overshoot at slow on the 150 mV
+range of 32%, 17% and 0.3%, but that bench still started Cint at the typical
+balance (next note), so those step figures hold the settling tail as well.
