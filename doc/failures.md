@@ -239,4 +239,5 @@ up. With 6 MOhm the overshoot was 22.0% and with 4 MOhm 24.8%, and at 4 MOhm
 the 500 mV loop at slow settled in 386 us against 359 us at 6 MOhm, so Rz is
 6 MOhm. The same three values gave a step overshoot at slow on the 150 mV
 range of 32%, 17% and 0.3%, but that bench still started Cint at the typical
-balance (next note), so those step figures hold the settling tail as well.
+balance (the note before this one), so those step figures hold the settling
+tail as well.
