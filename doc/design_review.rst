@@ -161,7 +161,10 @@ unless a row names another run.
        was tried and removed (doc/failures.md). The HOLD clamp's gate sits
        at ground at slow on the 150 mV range, as the review estimated, so
        the clamp's 2 nA is missing there; the systematic error at slow on
-       that range stays inside the row.
+       that range stays inside the row. In CI, with the core extracted,
+       the overshoot is 10 to 23% except on the 150 mV range at fast
+       (27.8%), where Cint starts far above its balance. The settling rows
+       read 133 to 344 us.
      - loop150 and loop500 print overshoot_pct; settling rows; the
        slow-ramp rows (R20)
    * - R16
@@ -177,7 +180,7 @@ unless a row names another run.
      - Sampling one group of devices at a time (doc/mismatch_groups.md)
        put the detector followers, the integrator's pair and mirror and the
        servo's mirror on top. Each of them now has four times its area, and
-       30 samples on the extracted core give 1.36% (doc/mismatch.md).
+       30 samples on the extracted core give 1.60% in CI (doc/mismatch.md).
      - setpoint_mismatch
    * - R18
      - The loop runs 0.22 to 0.31% below fs at Q of 200, a loop phase of 45
@@ -198,7 +201,8 @@ unless a row names another run.
      - Settling rows measured the ramp
      - The VCTRL clamp and the Cint limit (R15) keep the gain high until the
        amplitude nears the setpoint, so a slow start no longer winds up. Two
-       rows of our own start both loops with a 50 us ramp at slow.
+       rows of our own start both loops with a 50 us ramp at slow, and in
+       CI they settle 334 and 401 us after the ramp.
      - slow_ramp_150 and slow_ramp_500
    * - R21
      - The triode-gate bootstrap puts about 2.3 pF behind Rz, a pole near the

@@ -66,7 +66,61 @@ samples at tt in both runs, but extraction renumbers the devices, so the two
 runs draw different samples. A row that states one corner has its figure
 only there.
 
-RESULTS_GENERATED
+| Row | Limit | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
+|---|---|---|---|---|---|---|---|
+| Amplitude error, 150 mV loop at typical | -10 to 10 % | 2.26 | 2.1 |  |  |  |  |
+| Amplitude error, 150 mV range | -10 to 10 % | 2.26 | 2.1 | 1.51 | 1.41 | -0.721 | -0.831 |
+| Amplitude error, 500 mV range | -10 to 10 % | -1.04 | -1.27 | -0.796 | -1.02 | -1.37 | -1.55 |
+| Settling from the supply ramp, 150 mV | at most 600 us | 315 | 340 | 117 | 133 | 280 | 279 |
+| Settling from the supply ramp, 500 mV | at most 600 us | 287 | 286 | 359 | 344 | 241 | 241 |
+| Settling after a 50 us ramp, 150 mV (own row) | at most 600 us |  |  | 308 | 334 |  |  |
+| Settling after a 50 us ramp, 500 mV (own row) | at most 600 us |  |  | 388 | 401 |  |  |
+| Overshoot of a 4% setpoint step, 150 mV (own row) | at most 25 % | 0.06 | 0.0751 | 7.89 | 9.41 | 0.106 | 0.119 |
+| Overshoot of a 4% setpoint step, 500 mV (own row) | at most 25 % | 0.489 | 0.522 | 0.554 | 0.609 | 1.85 | 1.88 |
+| Amplitude change, 3.0 to 3.6 V | at most 3 % | 0.411 | 0.417 |  |  |  |  |
+| VCTRL move in 100 us, 20% step up | at least 5 mV | 76.1 | 74.9 | 102 | 99.9 | 65.6 | 64.8 |
+| VCTRL move in 100 us, 20% step down | at least 5 mV | 81.2 | 80.9 | 118 | 118 | 65.2 | 64.6 |
+| TIA phase margin, worst over VCTRL | at least 55 deg | 64.6 | 64.3 | 69.5 | 69.1 | 59.5 | 59.1 |
+| Servo phase margin | at least 45 deg | 83 | 82.7 | 78.6 | 78.2 | 86.1 | 85.8 |
+| Bias start-up | at most 20 us | 2.26 | 2.26 | 2.39 | 2.39 | 2.09 | 2.09 |
+| Transimpedance tuning at 1 MHz | at least 20 dB |  |  | 27.6 | 27.8 |  |  |
+| VDD current, 500 mV range | at most 300 uA | 263 | 263 |  |  |  |  |
+| Setpoint error sigma, 150 mV, 30 samples | at most 3 % | 1.4 | 1.6 |  |  |  |  |
+| TIA HD2, 500 mV range (stretch) | at most -40 dBc | -21.5 | -21.2 | -20.5 | -20.3 | -22.5 | -22.1 |
+| TIA HD3, 500 mV range (stretch) | at most -40 dBc | -40.8 | -40 | -40.8 | -40.1 | -40.8 | -40 |
+
+The rows that a whole `signoff run` judges all pass on the extracted core
+except the model's, which is not built yet, and the two stretch rows on the
+TIA's distortion. The same runs printed these design figures beside the rows.
+
+| Figure | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
+|---|---|---|---|---|---|---|
+| Start-up overshoot, 150 mV (aim 25%) (%) | 22 | 19.1 | 9.82 | 9.57 | 27.2 | 27.8 |
+| Start-up overshoot, 500 mV (aim 25%) (%) | 22.7 | 23 | 19.7 | 19.3 | 22.4 | 23 |
+| Oscillation frequency against fs, 150 mV (%) | -0.263 | -0.262 | -0.305 | -0.305 | -0.218 | -0.218 |
+| DRIVE second harmonic, 500 mV (%) | 9.04 | 9.35 | 10.1 | 10.4 | 8.16 | 8.5 |
+| Feedthrough loop gain, motional branch removed | 0.406 | 0.406 | 0.304 | 0.304 | 0.451 | 0.451 |
+| Oscillator loop phase at fs, triode off (deg) | -52.5 | -53 | -68.4 | -69 | -23.7 | -23.9 |
+| DRIVE DC within 15 mV of VCM after the ramp (us) | 62.4 | 63.2 | 70.3 | 62.2 | 33.2 | 39.1 |
+| VDD current, 500 mV range (uA) | 263 | 263 | 213 | 213 | 329 | 329 |
+
+The start-up overshoot is the largest per-cycle amplitude over the setpoint,
+taken as a running median of five cycles. The aim of 25% is missed on the
+150 mV range at fast (27.8% extracted). There the integrator's state starts
+at its limit, about 0.1 V below the turn-on edge, while the balance lies
+0.33 V below it, so the amplitude rises once more while Cint comes down. The
+attempts are in `doc/failures.md`.
+
+The whole CI run took 23.2 minutes on 8 cores. The servo bench feeds the
+driver's input from a 2.0 V bench source through 1 kOhm, standing for the TIA
+output, with a 100 mV, 1 MHz tone on it; the loop benches run the real TIA.
+The VDD current row is stated at typical only. At the fast corner the
+driver's rppd load alone takes (VDD - 1.3 V) / 12 kOhm, so the whole IP draws
+329 uA there. The second harmonic on DRIVE is 8 to 10% at 500 mV because the
+triode still bends the TIA output. The amplitude is taken as the fundamental,
+so this does not move the amplitude rows, but the plan's target of 2% is not
+met. The setpoint mismatch is recorded by group in `doc/mismatch.md`, and the
+crossings of the specification's ranges in `doc/crossings.md`.
 
 ## Layout
 
@@ -77,7 +131,17 @@ deck, LVS with netgen and one row on that block alone, and every one of them
 ends in SIGNOFF PASS. `doc/layout.md` describes the floorplans and the
 matching, and the pictures are in `doc/`.
 
-LAYOUT_TABLE
+| Block | Area (um2) | Own row | Limit | tt sch / ext | slow sch / ext | fast sch / ext |
+|---|---|---|---|---|---|---|
+| crovane_tia | 9,890 | op-amp phase margin, TIA alone | at least 55 deg | 59.5 / 59.4 | 63.3 / 63.2 | 55.9 / 55.6 |
+| crovane_detector | 15,593 | HOLD less REPL at the setpoint | -7.5 to 7.5 mV | -5.17 / -5.08 | -4.56 / -4.47 | -2.47 / -2.38 |
+| crovane_servo | 41,688 | preset loop phase margin | at least 45 deg | 64.5 / 60.4 | 63.3 / 58.6 | 65.9 / 62.5 |
+| crovane_integrator | 36,082 | unity-gain frequency gm / 2 pi Cint | 3.0 to 5.5 kHz | 4.17 / 4.12 | 4.45 / 4.40 | 3.95 / 3.90 |
+
+The extracted figures and the areas come from CI's `signoff run` on each
+block's own configuration, and the schematic ones from `signoff sim
+signoff/crovane_<block>.toml <bench> --schematic`. The drawn core covers
+103,253 um2 in its four cells, without a top level.
 
 The planted layout fault, `tests/faults/tia_n1_via.patch`, leaves out one via
 of the TIA's n1 trunk, and LVS reports the open in `signoff run
@@ -108,7 +172,8 @@ samples the setpoint with one group of devices mismatched at a time
 
 `.ci/run` installs the Python packages into `build/venv`, runs `make layout`
 and `make test`, then `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending`. CI_TIME
+prints `signoff/pending`. A whole CI run on a clean clone took 23.2 minutes
+(1,393 s) on this 8-core machine.
 
 ## Layout of the repository
 

@@ -26,11 +26,11 @@ that block alone.
 |---|---|---|---|---|
 | crovane_tia | 9,890 | 220 fF | op-amp phase margin, TIA alone | layout_tia.png |
 | crovane_detector | 15,593 | 496 fF | HOLD less REPL at the setpoint | layout_detector.png |
-| crovane_servo | 41,402 | 1,104 fF | preset loop phase margin | layout_servo.png |
-| crovane_integrator | 36,082 | 1,400 fF | unity-gain frequency gm / 2 pi Cint | layout_integrator.png |
+| crovane_servo | 41,688 | 1,111 fF | preset loop phase margin | layout_servo.png |
+| crovane_integrator | 36,082 | 1,317 fF | unity-gain frequency gm / 2 pi Cint | layout_integrator.png |
 
-Areas are from each block's own `signoff run`, and the wiring is the sum of the
-capacitors in its extracted netlist. The figures of the
+Areas and wiring (the sum of the capacitors in the extracted netlist) are
+from each block's own `signoff run` in CI. The figures of the
 rows are in the README.
 
 ## TIA

@@ -53,9 +53,12 @@ tail.
 | 1 | none (the review's figure) | schematics | 30 | -2.0% | 2.84% | -8.5% |
 | 2 | integrator pair (8/20) and mirror (8/40), then detector followers (20/10), each four times its area | TIA and servo extracted | 30 | 1.85% | 2.34% | 8.35% |
 | 3 | servo mirror 6/6, four times its area | all four core blocks extracted | 30 | 1.70% | 1.36% | 3.97% |
+| 4 | Rz of 6 MOhm (for the loop's damping) | all four core blocks extracted, CI | 30 | 1.76% | 1.60% | 4.13% |
+| 4 | the same | schematics | 30 | 1.77% | 1.40% | 4.42% |
 
-Run 2 and run 3 are `signoff sim signoff/crovane.toml setpoint --corner tt
---samples 30`, the same draw as the CI run. Extraction renumbers the devices,
+Runs 2 and 3 are `signoff sim signoff/crovane.toml setpoint --corner tt
+--samples 30`, the same draw as the CI run. Run 4 is CI's own `signoff run`
+on a clean clone, beside `signoff sim ... --schematic` on the same circuit. Extraction renumbers the devices,
 so the draws of runs 2 and 3 fall on different devices and are not paired
 samples. The mean is the systematic error at tt, which the corner rows hold.
 
