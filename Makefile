@@ -13,9 +13,9 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # 150 mV loop at the typical corner: amplitude error, settling time, supply current
-loop: setup
-	@echo "Simulating the whole 150 mV loop at 3.3 V and 27 C for 900 us on the schematic (ngspice, one thread)."
-	@echo "This takes about 3 minutes; the figures follow."
+loop: layout
+	@echo "Simulating the whole 150 mV loop at 3.3 V and 27 C for 900 us, the core extracted (ngspice, one thread)."
+	@echo "This takes about 7 minutes; the figures follow."
 	mkdir -p build
 	signoff sim $(CONFIG) loop150 --corner tt --out build/loop > build/loop.txt
 	head -1 build/loop.txt | sed 's/^[^:]*: //' | tr ',' '\n' | sed 's/^ *//' \

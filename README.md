@@ -87,11 +87,12 @@ only there.
 | VDD current, 500 mV range | at most 300 uA | 263 | 263 |  |  |  |  |
 | Setpoint error sigma, 150 mV, 30 samples | at most 3 % | 1.4 | 1.6 |  |  |  |  |
 | TIA HD2, 500 mV range (stretch) | at most -40 dBc | -21.5 | -21.2 | -20.5 | -20.3 | -22.5 | -22.1 |
-| TIA HD3, 500 mV range (stretch) | at most -40 dBc | -40.8 | -40 | -40.8 | -40.1 | -40.8 | -40 |
+| Model against transistors | at most 5 % | not built | | | | | |
+| TIA HD3, 500 mV range (stretch) | at most -40 dBc | -40.77 | -40.02 | -40.77 | -40.07 | -40.82 | -39.99 |
 
-The rows that a whole `signoff run` judges all pass on the extracted core
-except the model's, which is not built yet, and the two stretch rows on the
-TIA's distortion. The same runs printed these design figures beside the rows.
+Every row passes on the extracted core except the model's, which is not
+built yet, and the two stretch rows on the TIA's distortion (HD3 misses by
+0.01 dB at fast, extracted). The same runs printed these design figures beside the rows.
 
 | Figure | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
 |---|---|---|---|---|---|---|
@@ -111,7 +112,7 @@ at its limit, about 0.1 V below the turn-on edge, while the balance lies
 0.33 V below it, so the amplitude rises once more while Cint comes down. The
 attempts are in `doc/failures.md`.
 
-The whole CI run took 23.2 minutes on 8 cores. The servo bench feeds the
+The servo bench feeds the
 driver's input from a 2.0 V bench source through 1 kOhm, standing for the TIA
 output, with a 100 mV, 1 MHz tone on it; the loop benches run the real TIA.
 The VDD current row is stated at typical only. At the fast corner the
