@@ -163,8 +163,9 @@ make layout                 # the drawn blocks' GDS, which every configuration r
 make signoff                # every row of signoff/crovane.toml at every corner
 ```
 
-`make loop` prints the amplitude error, the settling time and the supply
-current of the 150 mV loop at typical. Three targets run outside CI because
+`make loop` draws the core and prints the amplitude error, the settling time
+and the supply current of the 150 mV loop at typical, with the core
+extracted, in about 7 minutes. Three targets run outside CI because
 they take long: `make vstep` steps VDD in the settled loop (`doc/vstep.md`),
 `make crossings` runs the block benches and both loops at the crossings of the
 specification's ranges (`doc/crossings.md`), and `make mismatch-groups`

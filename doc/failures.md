@@ -241,3 +241,15 @@ the 500 mV loop at slow settled in 386 us against 359 us at 6 MOhm, so Rz is
 range of 32%, 17% and 0.3%, but that bench still started Cint at the typical
 balance (the note before this one), so those step figures hold the settling
 tail as well.
+
+## Start-up overshoot at fast on the 150 mV range
+
+The 150 mV loop at fast overshoots by 27.8% at start-up with the core
+extracted (27.2% on the schematic), against the aim of 25%. Cint starts at
+its limit, about 0.1 V below the turn-on edge, and the balance at fast lies
+about 0.33 V below the edge, so after the first peak the amplitude rises once
+more while Cint integrates down. Rz of 6 MOhm, chosen for the typical
+corner, raised this figure from 23.9% (8 MOhm, schematic), and a lower Cint
+limit would leave too little room above the slow corner's balance, about
+0.19 V below the edge. It stays open as a design figure; no row depends on
+it, and the loop still settles in 279 us there.
