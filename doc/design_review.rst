@@ -159,8 +159,9 @@ unless a row names another run.
        IBIAS, so the control stays continuous and the small-signal
        integrator and its zero are unchanged at balance. A fast-attack pair
        was tried and removed (doc/failures.md). The HOLD clamp's gate sits
-       at ground at slow on the 150 mV range, as the review estimated, so
-       the clamp's 2 nA is missing there; the systematic error at slow on
+       at ground at slow on the 150 mV range, as the review estimated (5 mV
+       once settled, in loop150 at slow on CI's extracted netlists with the
+       gate saved), so the clamp's 2 nA is missing there; the systematic error at slow on
        that range stays inside the row. In CI, with the core extracted,
        the overshoot is 10 to 23% except on the 150 mV range at fast
        (27.8%), where Cint starts far above its balance. The settling rows
