@@ -18,7 +18,9 @@ peak of DRIVE. One millivolt is 0.67% of the 150 mV setpoint.
 the schematics with each copy. The kit draws its Gaussians in turn for the
 devices whose mismatch is on, so each group is an independent set of samples.
 `doc/mismatch_groups.md` holds the table of the last pass, with 8 samples a
-group, made after the resizes below.
+group, made with Rz still at 8 MOhm. The servo mirror's group and the
+all-device run came after that mirror grew to 6 by 6 um, and the other
+groups ran with it still at 3 by 3 um, its mismatch off.
 
 | Group | Sigma, 8 samples |
 |---|---|
