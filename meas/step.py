@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from meas import MeasureError, Parser, loop, run, wave
-from meas.vstep import parse_steps
+from meas import MeasureError, Parser, run
+from meas.vstep import parse_steps, stepped_cycles
 
 REFERENCE_CYCLES = 20
 SMOOTH_CYCLES = 5
@@ -49,18 +49,10 @@ def measure(argv):
     if args.fs <= 0:
         raise MeasureError("--fs must be positive")
 
-    t, columns = wave.read_real(args.data, [args.drive])
-    drive = columns[args.drive]
-    if not (t[0] < steps[0] and steps[-1] < t[-1]):
-        raise MeasureError(f"steps outside the data, {t[0]:.4g} to {t[-1]:.4g} s")
-    edges = wave.cycle_edges(t, drive, 1 / args.fs)
-    if len(edges) < 2:
-        raise MeasureError("no whole cycle of the drive")
-    amplitudes = loop.cycle_amplitudes(t, drive, edges)
+    edges, amplitudes, windows = stepped_cycles(args.data, args.drive, steps, args.fs)
 
     figures = []
-    for index, step_at in enumerate(steps):
-        until = steps[index + 1] if index + 1 < len(steps) else t[-1]
+    for index, (step_at, until) in enumerate(windows):
         size, overshoot = step_response(edges[1:], amplitudes, step_at, until)
         figures += [(f"{args.prefix}step{index + 1}_pct", size), (f"{args.prefix}overshoot{index + 1}_pct", overshoot)]
     worst = max(value for name, value in figures if "overshoot" in name)

@@ -19,6 +19,19 @@ def parse_steps(text):
     return steps
 
 
+def stepped_cycles(path, column, steps, fs):
+    """Cycle ends and amplitudes of the drive, and the (step, next step or end) windows."""
+    t, columns = wave.read_real(path, [column])
+    drive = columns[column]
+    if not (t[0] < steps[0] and steps[-1] < t[-1]):
+        raise MeasureError(f"steps outside the data, {t[0]:.4g} to {t[-1]:.4g} s")
+    edges = wave.cycle_edges(t, drive, 1 / fs)
+    if len(edges) < 2:
+        raise MeasureError("no whole cycle of the drive")
+    amplitudes = loop.cycle_amplitudes(t, drive, edges)
+    return edges, amplitudes, list(zip(steps, steps[1:] + [t[-1]]))
+
+
 def step_response(edges, amplitudes, step_at, until, band):
     """Signed largest deviation in % of the amplitude before the step, and the resettling time."""
     ends = edges[1:]
@@ -55,18 +68,10 @@ def measure(argv):
     if args.band <= 0 or args.fs <= 0:
         raise MeasureError("--band and --fs must be positive")
 
-    t, columns = wave.read_real(args.data, [args.drive])
-    drive = columns[args.drive]
-    if not (t[0] < steps[0] and steps[-1] < t[-1]):
-        raise MeasureError(f"steps outside the data, {t[0]:.4g} to {t[-1]:.4g} s")
-    edges = wave.cycle_edges(t, drive, 1 / args.fs)
-    if len(edges) < 2:
-        raise MeasureError("no whole cycle of the drive")
-    amplitudes = loop.cycle_amplitudes(t, drive, edges)
+    edges, amplitudes, windows = stepped_cycles(args.data, args.drive, steps, args.fs)
 
     deviations, resettles = [], []
-    for index, step_at in enumerate(steps):
-        until = steps[index + 1] if index + 1 < len(steps) else t[-1]
+    for index, (step_at, until) in enumerate(windows):
         deviation, resettle = step_response(edges, amplitudes, step_at, until, args.band)
         deviations.append((f"dev{index + 1}_pct", deviation))
         resettles.append((f"resettle{index + 1}_us", 1e6 * resettle))
