@@ -21,7 +21,7 @@ With a stand-in driver of Ad = 3.65 against a Cf sized for Ad = 5, the
 envelope grew by e only every 330 us. The largest real part of Ad Zt is
 1 / (2 w k C0) with k = Cf / (Ad C0) - 1, so the start-up gain depends on how
 well Cf matches the driver, not on Rf. The driver is now degenerated (gm RS of
-2.6 to 4.4) and holds Ad at 4.7 to 5.3 over corners and crossings.
+2.6 to 4.4) and holds Ad at 4.7 to 5.3 over corners and crossings. These figures are from the schematic, before any block was drawn.
 
 ## Feedthrough loop gain read as 3.6
 
@@ -34,7 +34,7 @@ were inverted. The tia_loop bench now takes them the other way round and reads
 
 The oscillator loop was swept at 200 points a decade, 1.2% a point against a
 resonator bandwidth of 0.5%, so the nearest point to fs sat at 998 kHz. The
-sweep is now linear, 50 Hz a point around fs.
+sweep is now linear, 50 Hz a point around fs. These figures are from the schematic, before any block was drawn.
 
 ## Servo wound up at power-up
 
@@ -42,7 +42,7 @@ Cc must take about 9 pC through Rb when TIAOUT comes up to 2 V. That charge
 landed on the servo's Ccomp and left DRIVE 1 V below VCM for over a millisecond
 at typical. The servo now drives OUT through an NMOS follower (with a matched
 follower on the replica side), and Rb is 200 kOhm, so DRIVE's DC is within
-15 mV of VCM by 48 us at slow.
+15 mV of VCM by 48 us at slow. These figures are from the schematic, before any block was drawn.
 
 ## Start-up gain below one at the slow corner
 
@@ -58,7 +58,7 @@ VCTRL at 1.4 V is 1.4 at slow, 1.7 at fast and 2.1 at typical (tia_loop in
 the signoff run). That is still short of the planned excess gain of 3. In
 the slow loop run TIAOUT already carries about 12 mV (DRIVE about 60 mV) 12 us
 after the supply ramp, so the envelope starts large; a start from a small kick
-has not been run and would take longer.
+has not been run and would take longer. These figures are from the schematic, before any block was drawn.
 
 ## Second harmonic of 17% on DRIVE at 500 mV
 
@@ -67,7 +67,7 @@ gave the TIA output -16 dBc of HD2 at 500 mV. Two 1 pF capacitors now tie the
 gate to both ends of the triode, so at 1 MHz the gate follows their mean and
 the term cancels to the extent the gate follows (an estimated three quarters,
 from about 0.3 pF of other capacitance on VCTRL). HD2 on DRIVE fell to 8 to
-10%, which is still above the plan's 2%.
+10%, which is still above the plan's 2%. These figures are from the schematic, before any block was drawn.
 
 ## Overshoot of about twice the setpoint at start-up
 
@@ -93,7 +93,7 @@ DRIVE down from its power-up level, and REPL only falls to 0.64 V once the
 detector's bias arrives. The HOLD clamp, whose gate is REPL less a PMOS Vgs,
 cannot follow there because that gate already sits at ground (4 mV at slow on
 the 150 mV range). The Cint limit above gave lower overshoot without the
-pair, so the pair was removed.
+pair, so the pair was removed. These figures are from 900 us runs of loop150 and loop500 at slow on the schematic.
 
 ## Clamp gates that lagged the start-up
 
@@ -102,7 +102,7 @@ so their shared gate slewed at a few mV/us and was still settling 40 us
 after the supply ramp. At the typical corner the clamps did nothing during
 the fastest start and the overshoot stayed at 36%. Short devices (L of 2 um)
 and a separate 40 nA diode for the Cint limit let both gates settle within a
-few microseconds.
+few microseconds. These figures are from loop150 at tt on the schematic.
 
 ## Overshoot read from the supply ramp
 
@@ -111,14 +111,14 @@ cycle that rose through the setpoint. The supply ramp and the servo's start
 leave single cycles at 200 to 360 mV on the 150 mV range, and one of them
 counted as the peak. The envelope is now the running median of five cycle
 amplitudes, so an isolated cycle drops out while a real overshoot, tens of
-cycles wide, is kept.
+cycles wide, is kept. These figures are from loop150 on the schematic.
 
 ## A setpoint step that moved VCM too
 
 The first setpoint-step bench pushed a current into VSET through 1 MOhm. The
 current flows down the ladder, so VCM rose by 5.3 mV for a 6.4 mV rise of
 VSET and the amplitude moved by only 1%. The bench now feeds tap 29 (or the
-500 mV tap) and draws a matching current out of VCM, so only VSET moves.
+500 mV tap) and draws a matching current out of VCM, so only VSET moves. These figures are from step150 at tt on the schematic.
 
 ## Systematic error from the Cint limit
 
@@ -128,7 +128,7 @@ the limit device at 2.6 um the settled amplitude at slow on the 500 mV range
 fell from -2.4% to -6.4%. The device is now 1.3 um wide, the 150 mV range
 runs five K units instead of six (which lifts its error by about 3%), and the
 500 mV setpoint sits half a unit higher, because the second harmonic on DRIVE
-lifts the positive peak about 5% above the fundamental there.
+lifts the positive peak about 5% above the fundamental there. These figures are from loop500 at slow on the schematic.
 
 ## Servo settling slowed by the replica load's segments
 
@@ -149,7 +149,7 @@ read 58.6 deg. In the 63.0 deg run ngspice's operating point had failed its
 gmin and source stepping and fallen back to a transient start. The bench now
 gives starting guesses (.nodeset) for the servo's main nodes, converges by gmin
 stepping at every corner (58.6 deg at slow again), and fails outright if
-ngspice ever falls back to a transient start.
+ngspice ever falls back to a transient start. Both figures are from servo_preset on the extracted servo.
 
 ## Clamp PMOS short of pSD at the gate's top end
 
@@ -203,7 +203,7 @@ loop onto INN. On the 500 mV range at the slow corner the operating point
 settled on a false solution with INN near 1 kV, and the unity-gain measure
 found no crossing. OUT is now held through a 1 GH inductor from a source
 0.3 V below EDGE. That fixes the DC level without a loop and is open at every
-frequency swept.
+frequency swept. That first run was not kept, so whether it read the schematic or the extracted integrator is not recorded.
 
 ## Extracted benches eight times slower
 

@@ -56,7 +56,7 @@ cancellation capacitor (the last two returned to ground rather than to the
 driver) and OUT with the driver's coupling capacitor into its gate. VCTRL
 comes through 6 MOhm, VTIA through 1.08 kOhm, and IBIAS from 2 uA with
 20 MOhm across it. This is harsher than the whole loop's TIA bench, which
-reads 4 to 6 degrees more at each corner, mostly because C0 and the
+reads 3.5 to 6 degrees more at each corner in CI (extracted), mostly because C0 and the
 cancellation capacitor return to ground here.
 
 The planted layout fault, `tests/faults/tia_n1_via.patch`, leaves out the via
