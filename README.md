@@ -174,8 +174,9 @@ samples the setpoint with one group of devices mismatched at a time
 
 `.ci/run` installs the Python packages into `build/venv`, runs `make layout`
 and `make test`, then `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending`. A whole CI run on a clean clone took 23.2 minutes
-(1,393 s) on this 8-core machine.
+prints `signoff/pending`. Two whole CI runs on a clean clone of the same
+circuit took 23.2 and 29.7 minutes (1,393 s and 1,779 s) on this 8-core
+machine, with the same figures.
 
 ## Layout of the repository
 
