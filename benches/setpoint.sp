@@ -1,7 +1,7 @@
 * Crovane 150 mV loop started near balance, one mismatch sample a run
 .include ../cells/crovane.spice
 .include resonator.spice
-.param vbal=1.155
+.param vbal=1.186
 
 * supply and reference settled; RANGE low
 vsup vsrc 0 {vdd}

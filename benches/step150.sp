@@ -1,7 +1,7 @@
 * Crovane 150 mV loop: setpoint stepped up and back by about 4% after settling
 .include ../cells/crovane.spice
 .include resonator.spice
-.param vbal=1.155
+.param vbal=1.186
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 1

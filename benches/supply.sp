@@ -1,7 +1,7 @@
 * Crovane settled amplitude at 3.0 and 3.6 V on both ranges
 .include ../cells/crovane.spice
 .include resonator.spice
-.param vbal=1.155 vs=3.0 rng=0 kick=30
+.param vbal=1.18 vs=3.0 rng=0 kick=30
 
 vsup vsrc 0 {vs}
 rsup vsrc vdd 1

@@ -39,7 +39,7 @@ cdet drive 0 0.1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach v 0.15 0.50 0.80 1.00 1.10 1.20 1.30 1.40
+foreach v 0.15 0.50 0.80 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40
   alter vctl dc = $v
   let tag = floor($v*1000+0.5)
 

@@ -1,7 +1,7 @@
 * Crovane 150 mV loop with VDD stepped 3.0 -> 3.6 -> 3.0 V
 .include ../cells/crovane.spice
 .include resonator.spice
-.param vbal=1.155
+.param vbal=1.186
 
 vsup vsrc 0 pwl(0 3.0 500u 3.0 501u 3.6 800u 3.6 801u 3.0)
 rsup vsrc vdd 1

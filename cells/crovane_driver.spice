@@ -2,10 +2,12 @@
 .subckt crovane_driver VDD VSS IN BIAS OUT CANCEL
 
 * gate coupling
-xcc IN gate cap_cmim w=82u l=82u
-
-* Rb is 200 kOhm (Rb Cc near 80 kHz) rather than 1 MOhm, so the gate recovers from the TIA's power-up step within the servo's start-up time.
-xrb BIAS gate VSS rhigh w=1u l=136u b=0
+* Rb and Cc put a high-pass corner near 500 kHz (with the servo follower's 1/gm in
+* series), which leads by about 25 degrees at fs. That cancels the DRIVE pole and the
+* TIA's own lag at the balance VCTRL, so the loop runs close to series resonance.
+* Rb is rppd rather than rhigh to keep the corner within 20% over process and temperature.
+xcc IN gate cap_cmim w=52u l=52u                        $ 4 pF
+xrb BIAS gate VSS rppd w=1u l=233u b=0                  $ 60 kOhm
 
 * common source, 30 units of the servo replica
 xm1 OUT gate source VSS sg13_hv_nmos w=5u l=0.5u ng=1 m=30

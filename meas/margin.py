@@ -58,24 +58,33 @@ def value_at(frequency, vector, at):
     return magnitude, phase - 360 * np.ceil((phase - 180) / 360)
 
 
+def balance(rows):
+    """Operating point where the magnitude first crosses 1, and the phase there, from (magnitude, phase, point) rows."""
+    rows = sorted(rows, key=lambda row: row[2])
+    for (m0, p0, v0), (m1, p1, v1) in zip(rows, rows[1:]):
+        if (m0 - 1) * (m1 - 1) <= 0 and m0 != m1:
+            fraction = np.log(m0) / (np.log(m0) - np.log(m1))
+            return v0 + fraction * (v1 - v0), p0 + fraction * (p1 - p0)
+    raise MeasureError("the magnitude never crosses 1 between the operating points")
+
+
 def measure(argv):
     parser = Parser(prog="meas.margin", description="Worst-case loop figures over AC sweeps.")
     parser.add_argument("files", nargs="+")
     parser.add_argument("--pm", metavar="VEC", help="loop gain T, closed loop T/(1+T)")
     parser.add_argument("--peak", metavar="VEC", help="vector whose largest magnitude is wanted")
     parser.add_argument("--phase-at", nargs=2, metavar=("VEC", "FREQ"), help="phase of VEC at FREQ in Hz")
+    parser.add_argument("--balance-at", nargs=2, metavar=("VEC", "FREQ"),
+                        help="phase of VEC at FREQ where its magnitude there crosses 1")
     args = parser.parse_args(argv)
-    if not (args.pm or args.peak or args.phase_at):
-        raise MeasureError("nothing to measure, give --pm, --peak or --phase-at")
-    phase_at = None
-    if args.phase_at:
-        try:
-            phase_at = float(args.phase_at[1])
-        except ValueError:
-            raise MeasureError(f"--phase-at frequency {args.phase_at[1]!r} is not a number") from None
+    if not (args.pm or args.peak or args.phase_at or args.balance_at):
+        raise MeasureError("nothing to measure, give --pm, --peak, --phase-at or --balance-at")
+    phase_at = frequency_option("--phase-at", args.phase_at)
+    balance_at = frequency_option("--balance-at", args.balance_at)
 
-    names = list(dict.fromkeys(name for name in (args.pm, args.peak, args.phase_at and args.phase_at[0]) if name))
-    margins, peaks, phases = [], [], []
+    requested = (args.pm, args.peak, args.phase_at and args.phase_at[0], args.balance_at and args.balance_at[0])
+    names = list(dict.fromkeys(name for name in requested if name))
+    margins, peaks, phases, gains = [], [], [], []
     for path in args.files:
         point = operating_point(path)
         frequency, columns = wave.read(path, names)
@@ -89,6 +98,9 @@ def measure(argv):
             if phase_at is not None:
                 vector = complex_column(columns, args.phase_at[0])
                 phases.append((*value_at(frequency, vector, phase_at), point))
+            if balance_at is not None:
+                vector = complex_column(columns, args.balance_at[0])
+                gains.append((*value_at(frequency, vector, balance_at), point))
         except MeasureError as error:
             raise MeasureError(f"{path}: {error}") from None
 
@@ -102,7 +114,19 @@ def measure(argv):
     if phases:
         _, phase, point = max(phases, key=lambda row: row[0])
         figures += [("phase_fs_deg", phase), ("phase_point_v", point)]
+    if gains:
+        point, phase = balance(gains)
+        figures += [("phase_bal_deg", phase), ("balance_v", point)]
     return figures
+
+
+def frequency_option(flag, value):
+    if not value:
+        return None
+    try:
+        return float(value[1])
+    except ValueError:
+        raise MeasureError(f"{flag} frequency {value[1]!r} is not a number") from None
 
 
 def main(argv=None):

@@ -193,3 +193,34 @@ def test_margin_cli(sweep, run_module):
     code, figures, err = run_module("margin", *paths, "--pm", "v(loop)")
     assert code == 0, err
     assert figures["pm_deg"] == pytest.approx(two_pole_margin(1000, 1e3, 1e6)[0], abs=0.05)
+
+
+@pytest.mark.parametrize("rising_first", [True, False])
+def test_balance_between_the_points_around_unity(sweep, call, rising_first):
+    # |T| at 1 MHz is 0.5, 2 and 4 at 1.0, 1.2 and 1.3 V; the phase is -40, -20 and -10 degrees
+    def gain(magnitude, degrees):
+        return np.full(FREQUENCY.shape, magnitude * np.exp(1j * np.radians(degrees)))
+    files = [sweep("tia_osc_1000.dat", osc=gain(0.5, -40)), sweep("tia_osc_1200.dat", osc=gain(2.0, -20)),
+             sweep("tia_osc_1300.dat", osc=gain(4.0, -10))]
+    if not rising_first:
+        files.reverse()
+    code, figures, _ = call(margin, *files, "--balance-at", "v(osc)", 1e6)
+    assert code == 0
+
+    # log2 of the magnitude is -1 and 1, so unity falls half way
+    assert figures["balance_v"] == pytest.approx(1.1)
+    assert figures["phase_bal_deg"] == pytest.approx(-30.0)
+
+
+def test_balance_off_centre():
+    rows = [(0.25, -50.0, 1.0), (2.0, -20.0, 1.3)]
+    # log(0.25) / (log(0.25) - log(2)) = 2/3
+    assert margin.balance(rows) == pytest.approx((1.2, -30.0))
+
+
+def test_balance_needs_a_crossing(sweep, call):
+    files = [sweep("tia_osc_1000.dat", osc=np.full(FREQUENCY.shape, 0.5 + 0j)),
+             sweep("tia_osc_1200.dat", osc=np.full(FREQUENCY.shape, 0.8 + 0j))]
+    code, _, message = call(margin, *files, "--balance-at", "v(osc)", 1e6)
+    assert code != 0
+    assert "never crosses 1" in message
