@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/crovane.toml
 
-.PHONY: setup loop test signoff vstep crossings mismatch-groups layout clean
+.PHONY: setup loop test signoff vstep crossings mismatch-groups layout plots plot-pictures results-table clean
 
 setup: $(VENV)/.done
 
@@ -93,6 +93,31 @@ mismatch-groups: setup
 	  echo "with the kit's mismatch on only in that group's devices (meas/mismatch.py names the groups)."; echo; \
 	  python3 -m meas.mismatch table $(filter-out all,$(MISMATCH_GROUPS)); } > doc/mismatch_groups.md
 	cat doc/mismatch_groups.md
+
+# Datasheet plots at typical with the core extracted; too long for CI. The mismatch
+# histogram reads the samples of an existing run, which make signoff or CI leaves.
+PLOT_RUN ?= build/plots
+MISMATCH_RUN ?= build/signoff/crovane
+PLOT_JOBS ?= 2
+
+plots: layout
+	@test -d $(MISMATCH_RUN)/spec/setpoint || { echo "$(MISMATCH_RUN)/spec/setpoint is missing, so run make signoff first or give MISMATCH_RUN" >&2; exit 1; }
+	@echo "Simulating loop150, loop500, tia_ac and tia_loop at tt, the core extracted, $(PLOT_JOBS) at a time: about 12 minutes."
+	signoff sim $(CONFIG) loop150 loop500 tia_ac tia_loop --corner tt -j $(PLOT_JOBS) --out $(PLOT_RUN) > build/plots.txt
+	$(MAKE) --no-print-directory plot-pictures
+
+plot-pictures: setup
+	python3 doc/plots/startup.py doc/plots/startup.png \
+	  --run $(PLOT_RUN)/spec/loop150/tt/loop.dat 0.150 --run $(PLOT_RUN)/spec/loop500/tt/loop.dat 0.500
+	python3 doc/plots/transimpedance.py $(PLOT_RUN)/spec/tia_ac/tt/tia_zt.dat doc/plots/transimpedance.png
+	python3 doc/plots/tia_loop.py doc/plots/tia_loop.png $(PLOT_RUN)/spec/tia_loop/tt/tia_loop_*.dat
+	python3 doc/plots/setpoint_mismatch.py $(MISMATCH_RUN) doc/plots/setpoint_mismatch.png
+	python3 doc/plots/core_layout.py doc/plots/core_layout.png $(foreach block,$(LAYOUT_BLOCKS),build/layout/crovane_$(block).gds)
+
+# Results table of the datasheet from named runs, as in RUNS="sch=build/sch ext=build/signoff/crovane"
+results-table: setup
+	@test -n "$(RUNS)" || { echo "give RUNS=\"LABEL=RUN ...\"" >&2; exit 1; }
+	python3 doc/results_table.py $(RUNS)
 
 clean:
 	rm -rf build spec

@@ -42,5 +42,15 @@ let zt_max_kohm = vecmax(zt)/1000
 let zt_min_kohm = vecmin(zt)/1000
 let tuning_db = 20*log10(vecmax(zt)/vecmin(zt))
 print zt_max_kohm zt_min_kohm tuning_db
+
+* table for the datasheet plot, in a plot of its own with VCTRL as the scale
+* (wrdata cannot write the constants plot that zt and vc live in)
+setplot new
+let vctrl = const.vc
+let zt_ohm = const.zt
+setscale vctrl
+set wr_singlescale
+set wr_vecnames
+wrdata tia_zt.dat zt_ohm
 .endc
 .end

@@ -165,12 +165,22 @@ make signoff                # every row of signoff/crovane.toml at every corner
 
 `make loop` draws the core and prints the amplitude error, the settling time
 and the supply current of the 150 mV loop at typical, with the core
-extracted, in about 7 minutes. Three targets run outside CI because
+extracted, in about 7 minutes. Four targets run outside CI because
 they take long: `make vstep` steps VDD in the settled loop (`doc/vstep.md`),
 `make crossings` runs the block benches and both loops at the crossings of the
-specification's ranges (`doc/crossings.md`), and `make mismatch-groups`
+specification's ranges (`doc/crossings.md`), `make mismatch-groups`
 samples the setpoint with one group of devices mismatched at a time
-(`doc/mismatch_groups.md`).
+(`doc/mismatch_groups.md`), and `make plots` draws the datasheet plots.
+
+`make plots` runs loop150, loop500, tia_ac and tia_loop at tt with the core
+extracted and writes the PNGs in `doc/plots/`. Both loops also run once more
+with the 50 us supply ramp of their own rows, so this takes about 12 minutes
+with two simulations at a time. The setpoint histogram is drawn from the 30 samples of an
+existing run, `build/signoff/crovane` unless `MISMATCH_RUN` names another, and
+the target stops at once if that run has no setpoint samples. `make
+plot-pictures` redraws from runs already made. The results table is written
+by `doc/results_table.py` from the `spec/values.csv` of named runs, for
+example `make results-table RUNS="sch=build/sch ext=build/signoff/crovane"`.
 
 `.ci/run` installs the Python packages into `build/venv`, runs `make layout`
 and `make test`, then `signoff run` on each configuration in `signoff/`, and
@@ -186,9 +196,9 @@ machine, with the same figures.
 | layout | Magic scripts that draw the core blocks, their driver, the GDS fix and the picture script |
 | benches | ngspice testbenches, one a row group, and the bench resonator |
 | meas | measurement scripts that the benches call after ngspice (numpy, scipy) |
-| tests | pytest tests of `meas`, with their small inputs in `tests/cases` and the planted faults in `tests/faults` |
+| tests | pytest tests of `meas` and of the datasheet scripts, with their small inputs in `tests/cases` and the planted faults in `tests/faults` |
 | signoff | the locked limits, the configurations and the pending list |
-| doc | design review, design failures, layout notes and pictures, crossings, mismatch and supply step records |
+| doc | design review, design failures, layout notes and pictures, crossings, mismatch and supply step records, the datasheet plots and results table with their scripts |
 
 ## Open items
 
