@@ -186,10 +186,13 @@ unless a row names another run.
    * - R18
      - The loop runs 0.22 to 0.31% below fs at Q of 200, a loop phase of 45
        to 60 degrees at balance, and the phase moves with VCTRL.
-     - Stretch row, open
-     - Open. The loop phase at fs is to be brought within 10 degrees at the
-       balance VCTRL (Rf Cf corner, op-amp loop gain, DRIVE pole).
-     - To come: tia_loop at the balance VCTRL and the model's pull row
+     - Stretch row
+     - The driver's gate coupling (rppd Rb of 60 kOhm, Cc of 4 pF) leads
+       by about 25 degrees at fs and cancels the DRIVE pole and the TIA's
+       lag. tia_loop reads -8.5, -2.2 and +4.8 degrees at the balance
+       VCTRL on the extracted core (slow, tt, fast). HD2 and HD3 on TIAOUT
+       lost 3 and 7 dB (doc/failures.md, with the other attempts).
+     - tia_loop (phase_bal_deg), the model's pull row
    * - R19
      - The supply step record counts DRIVE's DC step as amplitude.
      - Record, open

@@ -253,3 +253,38 @@ corner, raised this figure from 23.9% (8 MOhm, schematic), and a lower Cint
 limit would leave too little room above the slow corner's balance, about
 0.19 V below the edge. It stays open as a design figure; no row depends on
 it, and the loop still settles in 279 us there.
+
+## Loop phase at fs
+
+tia_loop read -26, -21 and -14 degrees at fs at the balance VCTRL (slow, tt,
+fast, schematic), so at a Q of 2,000 the loop would run 61 to 113 ppm off
+series resonance. Splitting the loop at fs at slow gave about -10 degrees
+from Rf Cf (Rf is near 10 kOhm at balance), about -9 from the op-amp's finite
+loop gain with 5 pF on SENSE, and -8 from the driver, where the DRIVE pole
+(12 kOhm with about 3.3 pF) outweighs the lead of the old 80 kHz gate
+coupling. We tried, on the schematic:
+
+| change | slow | fast | cost |
+|---|---|---|---|
+| Cf 3 to 2 pF | +4 | +3 | TIA phase margin 44 deg at fast, so rejected |
+| twice the TIA tail current | +3 | +2 | 12 uA, too little alone |
+| cancellation 2 to 1.7 pF | +2 | +1 | feedthrough loop up |
+| Rb of rhigh, 200 to 80 kOhm | +3 | +7 | the rhigh spread widens the corner spread |
+| Rb of rppd 60 kOhm, Cc 4 pF | +18 | +19 | kept |
+
+The gate coupling now has its corner near 500 kHz (with the servo follower's
+1/gm in series), in rppd, whose spread is half that of rhigh. On the
+extracted core tia_loop reads -8.5, -2.2 and +4.8 degrees at the balance
+VCTRL (bench tia_loop, slow, tt, fast). The price is distortion. The
+high-pass passes the harmonics on TIAOUT ahead of the fundamental and takes
+about 10% of the driver's gain, so TIAOUT swings 22% more for the same
+drive. In loop500 at tt on the schematic HD2 went from -21.5 to -18.8 dBc
+and HD3 from -40.8 to -33.8 dBc. Three times the servo follower's sink
+current left HD3 at -32.4 dBc, so the follower is not the cause. Both HD
+rows and the pull row are stretch rows, and the lead stays because the
+frequency stability depends on it.
+
+The loop benches' freq_err_pct is not a measure of this phase. The bench
+resonator ringing alone, with no loop, reads -0.132% at the benches' 10 ns
+step limit (gear) and -0.006% at 2 ns, so most of the -0.15% that loop150
+prints at tt is the integration method. The pull row is the model's.
