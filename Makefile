@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/crovane.toml
 
-.PHONY: setup loop test signoff vstep crossings mismatch-groups layout clean
+.PHONY: setup loop test signoff vstep crossings mismatch-groups model-grid layout clean
 
 setup: $(VENV)/.done
 
@@ -93,6 +93,18 @@ mismatch-groups: setup
 	  echo "with the kit's mismatch on only in that group's devices (meas/mismatch.py names the groups)."; echo; \
 	  python3 -m meas.mismatch table $(filter-out all,$(MISMATCH_GROUPS)); } > doc/mismatch_groups.md
 	cat doc/mismatch_groups.md
+
+# The model bench at tt on the extracted core, then its fitted model over Q and Rm;
+# about 4 minutes, outside CI. signoff's verdict is ignored, because the pull row
+# is a stretch row that the model misses.
+model-grid: layout
+	mkdir -p build
+	signoff sim $(CONFIG) model --corner tt --out build/model_grid > build/model_grid.txt; \
+	  grep -q 'amp_match_pct=' build/model_grid.txt || { cat build/model_grid.txt; exit 1; }
+	python3 -m meas.model --grid build/model_grid/spec/model/tt/model_params.json doc/model_grid.md \
+	  --figures build/model_grid.txt --corner tt \
+	  --source "the block runs of signoff sim signoff/crovane.toml model --corner tt, core extracted"
+	cat doc/model_grid.md
 
 clean:
 	rm -rf build spec
