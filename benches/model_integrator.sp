@@ -21,10 +21,11 @@ rrangeint rangesrc rangeint 1k
 vinp inp 0 dc {vin} ac 1
 vinn inn 0 dc {vin}
 vdiff inn innpin dc 0
-* OUT held at vbal through rhold, or through 1 GH (a short at DC only); each path
-* is opened by setting its resistor to 1e15
+* OUT held at vbal (plus vlift) through rhold, or through 1 GH (a short at DC only);
+* each path is opened by setting its resistor to 1e15
 vhold hold 0 dc {vbal}
-rhold hold out 1m
+vlift lift hold dc 0
+rhold lift out 1m
 vhold2 hold2 0 dc {vbal}
 rlink hold2 hold3 1m
 lhold hold3 out 1g
@@ -46,6 +47,13 @@ foreach r 0 1
   let iout = i(vhold)
   let edge = v(xdut.edge)
   print iout edge
+
+  * the same 80 mV higher, where the clamp and limit leak more
+  alter vlift dc = 0.08
+  op
+  let iout2 = i(vhold)
+  print iout2
+  alter vlift dc = 0
   ac lin 1 1k 1k
   let gm = mag(i(vhold)/v(inp))
   print gm

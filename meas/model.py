@@ -30,7 +30,7 @@ SETTLED_PCT = 1.0
 GRID_Q = (200, 500, 2000, 5000, 20000)
 GRID_RM = (15e3, 30e3, 40e3, 60e3, 90e3, 120e3)
 
-FAILED = re.compile(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted|Transient op started")
+FAILED = re.compile(r"(?im)^\s*error\b|Timestep too small|simulation\(s\) aborted|Transient op started")
 
 
 class Bench:
@@ -62,11 +62,14 @@ class Bench:
             jobs = [(deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
                                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True))
                     for deck in decks[start:start + 2]]
+            failed = []
             for deck, job in jobs:
                 log = job.communicate()[0]
                 (deck.parent / "ngspice.log").write_text(log)
                 if job.returncode or FAILED.search(log):
-                    raise MeasureError(f"ngspice failed on {deck}, see {deck.parent / 'ngspice.log'}")
+                    failed.append(str(deck.parent / "ngspice.log"))
+            if failed:
+                raise MeasureError(f"ngspice failed, see {' and '.join(failed)}")
         return [(deck.parent / "ngspice.log").read_text() for deck in decks]
 
 
@@ -108,7 +111,7 @@ def detector_blocks(bench, params, vbal):
         fit, error = modelfit.fit_detector([row["amplitude"] for row in rows], [row["hold_repl"] for row in rows],
                                            setpoint)
         repl = wave.mean_between(t, columns["v(repl)"], PLATEAU_ENDS[-1] - 5 / modelfit.FS, PLATEAU_ENDS[-1])
-        results[label] = {"rows": rows, "fit": fit, "error": error, "repl": repl}
+        results[label] = {"rows": rows, "fit": fit, "error": error, "repl": repl, "rest": columns["v(drive)"][0]}
     return results, gain
 
 
@@ -122,6 +125,9 @@ def fit_all(bench):
     """Every model parameter from the block runs, and the figures of the fits."""
     params, loop_figures = loop_blocks(bench)
     span = (loop_figures["vctrl"][0], loop_figures["vctrl"][-1])
+
+    # small-signal balance first, before the large-signal terms are known
+    params.update({"comp": 0.0, "comp_span": 1.0, "amax": math.inf})
     vbal = modelfit.balance(params, modelfit.RM_BENCH, span)
 
     detector, small_gain = detector_blocks(bench, params, vbal)
@@ -131,6 +137,9 @@ def fit_all(bench):
             params[f"det_{key}_{label}"] = value
         amplitudes += [row["amplitude"] for row in result["rows"]]
         ratios += [row["amplitude"] / row["tone"] / small_gain for row in result["rows"]]
+    params["amax"] = float(np.mean([result["rest"] for result in detector.values()]))
+    params["comp_span"] = max(amplitudes)
+    ratios = np.array(ratios) / modelfit.clipping(params, amplitudes)
     ratio, params["comp"] = modelfit.fit_compression(amplitudes, ratios)
 
     repl = np.mean([result["repl"] for result in detector.values()])
@@ -152,7 +161,8 @@ def fit_all(bench):
 # Compiled model
 
 def compile_model(folder):
-    target = Path(folder) / "crovane.osdi"
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    target = (Path(folder) / "crovane.osdi").resolve()
     done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
     if done.returncode or not target.exists():
         raise MeasureError(f"openvaf failed on {SOURCE}:\n{done.stdout}{done.stderr}")
@@ -160,6 +170,7 @@ def compile_model(folder):
 
 
 MODEL_KEYS = ("rppd", "ktri", "vedge", "vsmooth", "ceff", "phi0", "ad0", "rload", "yft_re", "yft_im", "comp",
+              "comp_span", "amax",
               "gm_150", "gm_500", "vos_150", "vos_500", "itail", "cint", "rz", "cvctrl",
               "vhigh", "zhigh", "ilimit", "vlow", "vslope") + tuple(
     f"det_{key}_{label}" for label in ("150", "500") for key in ("zero", "slope", "curv", "low", "high"))
@@ -266,25 +277,28 @@ def grid(bench, osdi, params):
         t, runs = run_envelope(bench, osdi, params, cases, envelope_stop(q), name=f"grid_q{q}")
         for (_, rm, value), trace in zip(cases, runs):
             label, setpoint = RANGES[value][1], RANGES[value][2]
-            start_gain = modelfit.loop_gain(params, params["vhigh"], rm).real
-            row = {"q": q, "rm": rm, "range": label, "start_gain": start_gain}
-            if start_gain < 1:
-                row["note"] = "does not start, loop gain below 1 with the triode off"
-            elif trace["amp"].max() < (1 - BAND) * setpoint:
-                row["note"] = "the envelope never reaches the setpoint"
-            else:
-                settle = modelfit.settle_time(t, trace["amp"], setpoint, BAND)
-                try:
-                    row["amp"] = modelfit.settled_value(t, trace["amp"])
-                    row["pull"] = trace["pull"][-1]
-                except MeasureError:
-                    row["note"] = "still moving at the end of the run"
-                if settle is None:
-                    row["note"] = "not within 10% of the setpoint at the end of the run"
-                else:
-                    row["settle"] = settle
-            row["stop"] = t[-1]
+            row = {"q": q, "rm": rm, "range": label, "start_gain": modelfit.loop_gain(params, params["vhigh"], rm).real}
             rows.append(row)
+            if row["start_gain"] < 1:
+                row["note"] = "does not start, loop gain below 1 with the triode off"
+                continue
+            try:
+                row["amp"] = modelfit.settled_value(t, trace["amp"])
+                row["pull"] = trace["pull"][-1]
+            except MeasureError:
+                row["note"] = f"still moving at the end of the run, {1e3 * t[-1]:.3g} ms"
+                if trace["amp"].max() < (1 - BAND) * setpoint:
+                    row["note"] = "the envelope never reaches the setpoint"
+                continue
+            settle = modelfit.settle_time(t, trace["amp"], setpoint, BAND)
+            if settle is not None:
+                row["settle"] = settle
+                continue
+            error = 100 * (row["amp"] - setpoint) / setpoint
+            row["note"] = f"the envelope settles {abs(error):.3g}% {'below' if error < 0 else 'above'} the setpoint"
+            # Rz carries current only while Cint's limit holds it
+            if (trace["vctrl"][-1] - trace["z"][-1]) / params["rz"] > 1e-9:
+                row["note"] += ", with Cint held by its limit"
     return rows
 
 
@@ -305,7 +319,7 @@ def grid_table(rows, params, figures, corner, source):
         "|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
-        settle = f"{1e6 * row['settle']:.4g}" if "settle" in row else ""
+        settle = f"{1e6 * row['settle']:,.0f}" if "settle" in row else ""
         amp = f"{1e3 * row['amp']:.4g}" if "amp" in row else ""
         pull = f"{row['pull']:.4g}" if "pull" in row else ""
         lines.append(f"| {row['q']:,} | {row['rm'] / 1e3:g} | {row['range']} | {row['start_gain']:.3g} | "

@@ -15,7 +15,7 @@ FS = 1.00116e6
 CTL_RESISTANCE = 6e6
 LOOP_FIT_TOLERANCE = 0.10
 DETECTOR_FIT_TOLERANCE = 0.01
-VSLOPE = 0.04
+LIFT = 0.08
 
 
 # Loop gain, the same equations as model/crovane.va
@@ -44,8 +44,15 @@ def loop_gain(params, vctrl, rm, fs=FS):
     return gain / (1 - gain * feedthrough) / (rm + params["rload"])
 
 
+def clipping(params, amplitude):
+    """Gain factor of the driver clipping at ground, amax below DRIVE's DC."""
+    return (1 + (np.asarray(amplitude, dtype=float) / params["amax"]) ** 4) ** -0.25
+
+
 def compression(params, amplitude):
-    return 1 - params.get("comp", 0.0) * np.asarray(amplitude, dtype=float) ** 2
+    """Large-signal gain factor: the fitted compression, held beyond its span, and the clipping."""
+    held = np.minimum(np.asarray(amplitude, dtype=float), params["comp_span"])
+    return (1 - params["comp"] * held ** 2) * clipping(params, amplitude)
 
 
 def balance(params, rm, span, amplitude=0.0, fs=FS):
@@ -300,7 +307,7 @@ def fit_compression(amplitude, ratio):
 
 # Integrator, from ngspice's printed values
 
-INTEGRATOR_NAMES = ("iout", "edge", "gm", "isource", "isink", "hz", "hzout", "vhigh", "zhigh", "vlow", "zlow")
+INTEGRATOR_NAMES = ("iout", "edge", "iout2", "gm", "isource", "isink", "hz", "hzout", "vhigh", "zhigh", "vlow", "zlow")
 
 
 def printed_values(text):
@@ -335,11 +342,19 @@ def integrator_ranges(text, ranges=2):
     return blocks
 
 
-def fit_integrator(blocks, vbal, vslope=VSLOPE, frequency=1e3):
+def leakage(params, vctrl, slope):
+    """Current that the VCTRL clamp and Cint's limit take with VCTRL and Cint both at vctrl."""
+    return (params["itail"] * np.exp((vctrl - params["vhigh"]) / slope)
+            + params["ilimit"] * np.exp((vctrl - params["zhigh"]) / slope))
+
+
+def fit_integrator(blocks, vbal, lift=LIFT, frequency=1e3):
     """gm and offset a range, then the tail current, Cint, Rz and the output limits.
 
-    The offset is what the OTA must carry at balance once the model's own clamp
-    and limit leakage are counted, because the measured current holds both.
+    The clamp and the limit leak exponentially below their levels. OUT is held at
+    vbal and at vbal + lift, and the change of current between the two gives the
+    slope of that leakage, because the OTA's own current hardly moves. The offset
+    is then what the OTA carries at balance less the leakage.
     """
     params = {}
     for label, block in zip(("150", "500"), blocks):
@@ -356,15 +371,26 @@ def fit_integrator(blocks, vbal, vslope=VSLOPE, frequency=1e3):
     params["vhigh"] = first["vhigh"]
     params["zhigh"] = first["zhigh"]
     params["vlow"] = first["vlow"]
-    if not first["vlow"] < first["zhigh"] < first["vhigh"]:
-        raise MeasureError(f"the output limits are out of order (low {first['vlow']:.4g}, Cint's limit "
-                           f"{first['zhigh']:.4g}, clamp {first['vhigh']:.4g} V)")
+    if not first["vlow"] < vbal < first["zhigh"] < first["vhigh"]:
+        raise MeasureError(f"the output limits are out of order (low {first['vlow']:.4g}, balance {vbal:.4g}, "
+                           f"Cint's limit {first['zhigh']:.4g}, clamp {first['vhigh']:.4g} V)")
     params["ilimit"] = (first["vhigh"] - first["zhigh"]) / params["rz"]
-    params["vslope"] = vslope
-    leakage = (params["itail"] * np.exp((vbal - params["vhigh"]) / vslope)
-               + params["ilimit"] * np.exp((vbal - params["zhigh"]) / vslope))
+
+    step = first["iout"] - first["iout2"]
+    if step <= 0:
+        raise MeasureError("the integrator's output current does not fall as OUT rises toward the clamp")
+
+    def excess(log_slope):
+        slope = np.exp(log_slope)
+        return leakage(params, vbal + lift, slope) - leakage(params, vbal, slope) - step
+
+    low, high = np.log(0.005), np.log(0.5)
+    if excess(low) * excess(high) > 0:
+        raise MeasureError(f"a current step of {step * 1e9:.3g} nA over {lift * 1e3:.3g} mV fits no leakage slope "
+                           "from 5 to 500 mV")
+    params["vslope"] = float(np.exp(optimize.brentq(excess, low, high, xtol=1e-9)))
     for label, block in zip(("150", "500"), blocks):
-        params[f"vos_{label}"] = (block["iout"] + leakage) / block["gm"]
+        params[f"vos_{label}"] = (block["iout"] + leakage(params, vbal, params["vslope"])) / block["gm"]
     return params
 
 

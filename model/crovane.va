@@ -32,6 +32,8 @@ module crovane_envelope(amp, vctrl, z, pull);
     parameter real yft_re = 0;
     parameter real yft_im = 0;
     parameter real comp = 0;
+    parameter real comp_span = 0.6 from (0:inf);
+    parameter real amax = 1.3 from (0:inf);
 
     // detector, HOLD - REPL against the amplitude, one set a range
     parameter real det_zero_150 = 0.155 from (0:inf);
@@ -66,7 +68,7 @@ module crovane_envelope(amp, vctrl, z, pull);
     parameter real cnorm = 1e-9 from (0:inf);
 
     real w0, a, x, soft, rf, wrc, zmag, zph, pre, pim, dre, dim, den;
-    real gre, gim, gain, zero, slope, curv, low, high, da, hold_repl;
+    real gre, gim, gain, held, zero, slope, curv, low, high, da, hold_repl;
     real gm, vos, iota;
 
     analog begin
@@ -91,7 +93,11 @@ module crovane_envelope(amp, vctrl, z, pull);
         den = (rm + rload) * (dre * dre + dim * dim);
         gre = (pre * dre + pim * dim) / den;
         gim = (pim * dre - pre * dim) / den;
-        gain = gre * (1 - comp * a * a);
+
+        // compression as fitted, held at the largest amplitude fitted, then the
+        // driver clipping at ground, amax below DRIVE's DC
+        held = min(a, comp_span);
+        gain = gre * (1 - comp * held * held) / pow(1 + pow(a / amax, 4), 0.25);
 
         // envelope, dA/dt = (G - 1) A w0 / 2Q, with Q loaded by Rload
         I(amp) <+ cnorm * ddt(V(amp));

@@ -5,7 +5,8 @@ from meas import MeasureError, modelfit
 
 VCTRL = np.array([0.20, 0.40, 0.60, 0.80, 0.95, 1.05, 1.15, 1.25, 1.35, 1.45, 1.60, 1.75, 1.95])
 TRUE = {"rppd": 52e3, "ktri": 4.1e-4, "vedge": 1.36, "vsmooth": 0.045, "ceff": 3.6e-12, "phi0": -0.25}
-LOOP = {**TRUE, "ad0": 5.05, "rload": 10.4e3, "yft_re": -4e-8, "yft_im": 2.1e-6}
+LOOP = {**TRUE, "ad0": 5.05, "rload": 10.4e3, "yft_re": -4e-8, "yft_im": 2.1e-6, "comp": 0.0, "comp_span": 0.6,
+        "amax": 1.3}
 FREQUENCY = modelfit.FS * np.array([0.999, 1.0, 1.001])
 
 
@@ -222,6 +223,7 @@ def test_compression_fit():
 INTEGRATOR_LOG = """Circuit: * crovane model fit
 iout = -5.331290964e-10
 edge = 1.4050016565e+00
+iout2 = -2.377431585e-09
 gm = 3.9825261231e-07
 isource = 4.0687675451e-08
 isink = -4.169975476e-08
@@ -233,6 +235,7 @@ vlow = 7.6981893636e-08
 zlow = 7.6981916160e-08
 iout = -5.204725539e-10
 edge = 1.4050016565e+00
+iout2 = -2.362110507e-09
 gm = 1.1557000090e-07
 isource = 4.0520253819e-08
 isink = -4.149902644e-08
@@ -253,10 +256,22 @@ def test_integrator_fit_known_values():
     assert params["rz"] == pytest.approx(2.7955068231 / 3.9825261231e-7, rel=1e-9)
     assert params["itail"] == pytest.approx((4.0688e-8 + 4.1700e-8 + 4.0520e-8 + 4.1499e-8) / 4, rel=1e-3)
     assert params["ilimit"] == pytest.approx((1.47737 - 1.32019) / params["rz"], rel=1e-4)
-    leakage = (params["itail"] * np.exp((1.16 - 1.4773731931) / 0.04)
-               + params["ilimit"] * np.exp((1.16 - 1.3201935045) / 0.04))
+
+    # the slope reproduces the step, and the offset is what is left at balance
+    slope = params["vslope"]
+    step = modelfit.leakage(params, 1.24, slope) - modelfit.leakage(params, 1.16, slope)
+    assert step == pytest.approx(2.377431585e-09 - 5.331290964e-10, rel=1e-6)
+    assert 0.02 < slope < 0.05
+    leakage = params["itail"] * np.exp((1.16 - 1.4773731931) / slope) + params["ilimit"] * np.exp(
+        (1.16 - 1.3201935045) / slope)
     assert params["vos_150"] == pytest.approx((-5.331290964e-10 + leakage) / 3.9825261231e-7, rel=1e-9)
     assert params["vos_500"] < params["vos_150"] < 0
+
+
+def test_integrator_fit_fails_without_a_leakage_step():
+    flat = INTEGRATOR_LOG.replace("iout2 = -2.377431585e-09", "iout2 = -5.0e-10")
+    with pytest.raises(MeasureError, match="does not fall"):
+        modelfit.fit_integrator(modelfit.integrator_ranges(flat), vbal=1.16)
 
 
 def test_integrator_fit_fails_on_swapped_currents():
@@ -289,3 +304,11 @@ def test_settled_value_fails_while_moving():
     assert modelfit.settled_value(t, 0.15 + 0 * t) == pytest.approx(0.15)
     with pytest.raises(MeasureError, match="still moving"):
         modelfit.settled_value(t, 0.15 * (1 + t / 1e-3))
+
+
+def test_compression_holds_beyond_its_span_and_clips():
+    params = {"comp": -0.1, "comp_span": 0.6, "amax": 1.3}
+    assert modelfit.compression(params, 0.5) == pytest.approx(1.025 / (1 + (0.5 / 1.3) ** 4) ** 0.25)
+    assert modelfit.compression(params, 2.0) == pytest.approx(1.036 / (1 + (2.0 / 1.3) ** 4) ** 0.25)
+    # well past amax the gain goes as amax / A, so the envelope cannot run away
+    assert modelfit.compression(params, 13.0) * 13.0 == pytest.approx(1.036 * 1.3, rel=1e-3)

@@ -87,12 +87,16 @@ only there.
 | VDD current, 500 mV range | at most 300 uA | 263 | 263 |  |  |  |  |
 | Setpoint error sigma, 150 mV, 30 samples | at most 3 % | 1.4 | 1.6 |  |  |  |  |
 | TIA HD2, 500 mV range (stretch) | at most -40 dBc | -21.5 | -21.2 | -20.5 | -20.3 | -22.5 | -22.1 |
-| Model against transistors | at most 5 % | not built | | | | | |
+| Model against transistors, settled amplitude | at most 5 % | 1.60 | 1.64 | 1.95 | 1.98 | 1.20 | 1.20 |
 | TIA HD3, 500 mV range (stretch) | at most -40 dBc | -40.77 | -40.02 | -40.77 | -40.07 | -40.82 | -39.99 |
+| Frequency pull at Q of 2,000, model (stretch) | at most 50 ppm | 121 | 121 | 167 | 166 | 76.0 | 75.8 |
 
-Every row passes on the extracted core except the model's, which is not
-built yet, and the two stretch rows on the TIA's distortion (HD3 misses by
-0.01 dB at fast, extracted). The same runs printed these design figures beside the rows.
+Every row passes on the extracted core except the stretch rows on the TIA's
+distortion (HD3 misses by 0.01 dB at fast, extracted) and on the frequency
+pull at a Q of 2,000, which the model puts at 76 to 166 ppm because the loop
+phase at fs is -14 to -27 deg at balance. The two model rows come from
+`signoff sim signoff/crovane.toml model` at each corner, not from a CI run
+(`doc/model.md`). The same runs printed these design figures beside the rows.
 
 | Figure | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
 |---|---|---|---|---|---|---|
@@ -104,6 +108,11 @@ built yet, and the two stretch rows on the TIA's distortion (HD3 misses by
 | Oscillator loop phase at fs, triode off (deg) | -52.5 | -53 | -68.4 | -69 | -23.7 | -23.9 |
 | DRIVE DC within 15 mV of VCM after the ramp (us) | 62.4 | 63.2 | 70.3 | 62.2 | 33.2 | 39.1 |
 | VDD current, 500 mV range (uA) | 263 | 263 | 213 | 213 | 329 | 329 |
+
+The oscillation frequency figures hold the transient's own error: at the loop
+benches' step, ngspice rings the bench resonator alone 1,310 ppm low, so the
+loop's pull from fs is about -0.13% at typical. The model bench takes the loop's
+frequency against the lone resonator for that reason (`doc/model.md`).
 
 The start-up overshoot is the largest per-cycle amplitude over the setpoint,
 taken as a running median of five cycles. The aim of 25% is missed on the
@@ -150,11 +159,11 @@ signoff/crovane_tia.toml`.
 
 ## Running it
 
-The machine needs ngspice 45 with OSDI, Magic, the IHP SG13G2 kit under
+The machine needs ngspice 45 with OSDI, OpenVAF, Magic, the IHP SG13G2 kit under
 `$PDK_ROOT` and the `signoff` command, which this project relies on as its
 sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off.
-With the model still open, a whole run of `signoff/crovane.toml` ends in
-SIGNOFF OPEN.
+With the planted circuit faults and the datasheet still open, a whole run of
+`signoff/crovane.toml` ends in SIGNOFF OPEN.
 
 ```
 make setup && make loop     # Python packages, then the 150 mV loop at typical
@@ -165,8 +174,10 @@ make signoff                # every row of signoff/crovane.toml at every corner
 
 `make loop` draws the core and prints the amplitude error, the settling time
 and the supply current of the 150 mV loop at typical, with the core
-extracted, in about 7 minutes. Three targets run outside CI because
-they take long: `make vstep` steps VDD in the settled loop (`doc/vstep.md`),
+extracted, in about 7 minutes. Four targets run outside CI because
+they take long: `make model-grid` runs the model bench at typical on the
+extracted core and then its fitted Verilog-A model over Q and Rm
+(`doc/model_grid.md`), `make vstep` steps VDD in the settled loop (`doc/vstep.md`),
 `make crossings` runs the block benches and both loops at the crossings of the
 specification's ranges (`doc/crossings.md`), and `make mismatch-groups`
 samples the setpoint with one group of devices mismatched at a time
@@ -176,7 +187,10 @@ samples the setpoint with one group of devices mismatched at a time
 and `make test`, then `signoff run` on each configuration in `signoff/`, and
 prints `signoff/pending`. Two whole CI runs on a clean clone of the same
 circuit took 23.2 and 29.7 minutes (1,393 s and 1,779 s) on this 8-core
-machine, with the same figures.
+machine, with the same figures. Those runs came before the model bench, which adds
+6 to 7 CPU-minutes a corner on the extracted core (3.5 minutes of wall time,
+its two transistor loops side by side). No whole CI run has been made with it
+yet.
 
 ## Layout of the repository
 
@@ -186,11 +200,12 @@ machine, with the same figures.
 | layout | Magic scripts that draw the core blocks, their driver, the GDS fix and the picture script |
 | benches | ngspice testbenches, one a row group, and the bench resonator |
 | meas | measurement scripts that the benches call after ngspice (numpy, scipy) |
+| model | the Verilog-A envelope model, compiled with OpenVAF by the model bench |
 | tests | pytest tests of `meas`, with their small inputs in `tests/cases` and the planted faults in `tests/faults` |
 | signoff | the locked limits, the configurations and the pending list |
 | doc | design review, design failures, layout notes and pictures, crossings, mismatch and supply step records |
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the Verilog-A model and
-its agreement row, the two planted faults in circuits and the datasheet.
+`signoff/pending` lists what is not met or not built: the two planted faults
+in circuits and the datasheet.
