@@ -153,9 +153,25 @@ block's own configuration, and the schematic ones from `signoff sim
 signoff/crovane_<block>.toml <bench> --schematic`. The drawn core covers
 103,253 um2 in its four cells, without a top level.
 
-The planted layout fault, `tests/faults/tia_n1_via.patch`, leaves out one via
-of the TIA's n1 trunk, and LVS reports the open in `signoff run
-signoff/crovane_tia.toml`.
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a
+copy of the project, rebuilds with `make layout` and judges on one item. The
+two circuit slips change the schematic and the layout alike, so LVS still
+matches and the row itself must catch them.
+
+| Fault | Configuration | Caught by | Figures with the fault |
+|---|---|---|---|
+| Miller capacitor tied straight to n2, nulling resistor left out (`tia_no_nulling_resistor.patch`) | crovane_tia | tia_alone_phase_margin | 37.4, 37.3 and 37.7 deg at tt, slow and fast, against at least 55 |
+| One of the five 150 mV replica sink units wired to the switched kx net, so K is 4 (`detector_k_units.patch`) | crovane_detector | detector_transfer | HOLD - REPL of -10.6, -9.6 and -9.2 mV, against -7.5 to 7.5 |
+| One via of the TIA's n1 trunk left out (`tia_n1_via.patch`) | crovane_tia | LVS | the open |
+
+The figures come from `signoff sim` on a patched copy with the core
+extracted. The K slip also moves the model. On the same patched copy the
+model bench at tt puts the settled 150 mV amplitude at 162.2 mV, against
+153.4 mV without the slip, and the transistor loop agrees (161.6 mV). That
+is 8% above the setpoint and inside the amplitude window, so only the
+detector's own row catches it.
 
 ## Running it
 
