@@ -1,7 +1,7 @@
 * Crovane closed loop, 500 mV range, from the supply ramp
 .include ../cells/crovane.spice
 .include resonator.spice
-.param ramp=1u
+.param ramp=1u c0=1p
 
 * supply and reference ramp together, 1 us unless a row sets ramp; RANGE high
 vsup vsrc 0 pwl(0 0 {ramp} {vdd})
@@ -10,7 +10,7 @@ vref refsrc 0 pwl(0 0 {ramp} 2.0)
 rref refsrc ref 1k
 rrange vsrc range 1k
 
-xres drive sense 0 resonator
+xres drive sense 0 resonator c0={c0}
 xdut vdd 0 ref range sense drive crovane
 
 .control

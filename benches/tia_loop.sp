@@ -1,4 +1,5 @@
 * Crovane TIA loop gain, feedthrough loop and oscillator loop phase over VCTRL
+.param c0=1p
 
 vsup vdd 0 {vdd}
 vref refsrc 0 2.0
@@ -30,7 +31,7 @@ xroute bias 0 cparasitic c=30f
 rm drive m1 40k
 lm m1 m2 1.27
 cm m2 sense 19.9f
-c0 drive sense 1p
+c0 drive sense {c0}
 cpd drive 0 2p
 cps sense 0 2p
 cdet drive 0 0.1p

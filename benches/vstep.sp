@@ -1,9 +1,9 @@
-* Crovane 150 mV loop with VDD stepped 3.0 -> 3.6 -> 3.0 V
+* Crovane 150 mV loop with VDD stepped up by dv and back, centred on the corner's supply
 .include ../cells/crovane.spice
 .include resonator.spice
-.param vbal=1.155
+.param vbal=1.155 dv=0.6
 
-vsup vsrc 0 pwl(0 3.0 500u 3.0 501u 3.6 800u 3.6 801u 3.0)
+vsup vsrc 0 pwl(0 {vdd-dv/2} 500u {vdd-dv/2} 501u {vdd+dv/2} 800u {vdd+dv/2} 801u {vdd-dv/2})
 rsup vsrc vdd 1
 vref refsrc 0 2.0
 rref refsrc ref 1k

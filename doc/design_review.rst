@@ -145,8 +145,11 @@ unless a row names another run.
        by about 40% before it recovers.
      - Degrades margin, open
      - None yet. The settled amplitude moves by only 0.36% from 3.0 to 3.6 V,
-       which is the row; a faster servo or an RD returned to a regulated node
-       would cut the transient.
+       which is the row. The servo's replica copies RD to VDD, so a load
+       that does not follow VDD means redrawing the servo too. A supply
+       feed-forward in the driver alone cut the first dip from 42% to 25%
+       but stretched the recovery, and was not kept (VDD step in the 150 mV
+       loop, Cutting the cause).
      - make vstep, doc/vstep.md
    * - R15
      - Start-up windup. VCTRL wound up to 1.65 to 1.85 V, past the triode's
@@ -172,9 +175,14 @@ unless a row names another run.
      - Start-up gain rests on C0 matching the cancellation. A C0 of 0.5 pF
        leaves the feedthrough negative and slows the start.
      - Degrades start-up, open
-     - Open. The C0 range that starts is to be recorded and, where cheap,
-       widened by cancelling less than all of C0.
-     - To come: a make target outside CI and the datasheet
+     - Recorded on the schematic at tt and slow. Both loops settle by 600 us
+       from 1.0 to 1.5 pF, and at slow neither starts at 0.5 pF. Above 1 pF
+       the start-up overshoot grows to hundreds of %. Cancelling less is
+       held to 1.85 pF by the feedthrough loop at fast, and there it moved
+       only one slow case at 0.7 pF inside the limit while the overshoot at
+       tt rose from 22% to 40%, so the cancellation stays at 2 pF.
+     - make c0-range (Loop start-up over the resonator's C0); the
+       datasheet is to come
    * - R17
      - Setpoint mismatch margin. 30 samples gave sigma 2.84% against 3%.
      - Binding row at risk
@@ -192,10 +200,12 @@ unless a row names another run.
      - To come: tia_loop at the balance VCTRL and the model's pull row
    * - R19
      - The supply step record counts DRIVE's DC step as amplitude.
-     - Record, open
-     - Open. The dip is to be taken from the envelope with DRIVE's DC
-       removed, with a 0.1 V step beside the 0.6 V one.
-     - To come: make vstep
+     - Record
+     - The dip is now the fundamental of each cycle fitted with a straight
+       line, the cycles of the supply edge left out, for steps of 0.6 V and
+       0.1 V. It reads -41.9% and -9.1% for the steps up, so the dip is real
+       (R14).
+     - make vstep (VDD step in the 150 mV loop)
    * - R20
      - Start-up rests on the 1 us supply ramp's kick. With a 100 us ramp at
        slow the 500 mV loop settled 667 us after the ramp.

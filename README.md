@@ -165,12 +165,14 @@ make signoff                # every row of signoff/crovane.toml at every corner
 
 `make loop` draws the core and prints the amplitude error, the settling time
 and the supply current of the 150 mV loop at typical, with the core
-extracted, in about 7 minutes. Three targets run outside CI because
-they take long: `make vstep` steps VDD in the settled loop (`doc/vstep.md`),
-`make crossings` runs the block benches and both loops at the crossings of the
-specification's ranges (`doc/crossings.md`), and `make mismatch-groups`
-samples the setpoint with one group of devices mismatched at a time
-(`doc/mismatch_groups.md`).
+extracted, in about 7 minutes. Four targets run outside CI because
+they take long: `make vstep` steps VDD by 0.6 V and by 0.1 V in the settled
+150 mV loop (`doc/vstep.md`), `make c0-range` runs both loops from the supply
+ramp with the resonator's C0 at 0.5 to 1.5 pF, at tt and slow on the schematic
+(`doc/c0_range.md`), `make crossings` runs the block benches and both loops at
+the crossings of the specification's ranges (`doc/crossings.md`), and `make
+mismatch-groups` samples the setpoint with one group of devices mismatched at
+a time (`doc/mismatch_groups.md`).
 
 `.ci/run` installs the Python packages into `build/venv`, runs `make layout`
 and `make test`, then `signoff run` on each configuration in `signoff/`, and
@@ -188,7 +190,7 @@ machine, with the same figures.
 | meas | measurement scripts that the benches call after ngspice (numpy, scipy) |
 | tests | pytest tests of `meas`, with their small inputs in `tests/cases` and the planted faults in `tests/faults` |
 | signoff | the locked limits, the configurations and the pending list |
-| doc | design review, design failures, layout notes and pictures, crossings, mismatch and supply step records |
+| doc | design review, design failures, layout notes and pictures, crossings, mismatch, supply step and C0 range records |
 
 ## Open items
 

@@ -253,3 +253,40 @@ corner, raised this figure from 23.9% (8 MOhm, schematic), and a lower Cint
 limit would leave too little room above the slow corner's balance, about
 0.19 V below the edge. It stays open as a design figure; no row depends on
 it, and the loop still settles in 279 us there.
+
+## Supply step read from the one-cycle fundamental
+
+The first supply-step record gave -95.5% for the 0.6 V step. Its measure
+took the plain fundamental of each cycle of DRIVE, and in the cycle of the
+supply edge DRIVE's DC rises by about 0.39 V, which that fundamental reads as
+an amplitude of roughly D / pi. The measure now fits a straight line together
+with the fundamental in each cycle and leaves out the cycles that hold the
+supply edge. The first version of that fit spanned each cycle from edge to
+edge, but a DC step moves the edges found about the running mean by up to 2%
+of a cycle, and on a synthetic sine that read the cycle before the step about
+3% off. Each fit now spans the median period from its rising edge. These
+figures are from bench vstep at tt on the schematic.
+
+## Amplitude dip after a supply step
+
+With the DC removed, the 0.6 V step up still dips the amplitude by 41.9% and
+the 0.1 V step by 9.1% (bench vstep at tt on the schematic). The driver's
+load returns to VDD, so DRIVE's DC jumps with VDD, and VCTRL falls within
+16 us of the step as if the detector had read the DC step as amplitude. The
+servo's replica copies the load to VDD, so a load that does not follow VDD
+needs the servo redrawn as well. A feed-forward NMOS in the driver, its gate
+coupled to VDD, cut the first dip to 24.7% but stretched the recovery from
+44 us to 186 us, so it was not kept. The dip stays open (VDD step in the 150
+mV loop, Cutting the cause).
+
+## Loops that do not start with a small C0
+
+With the resonator's C0 at 0.5 pF neither loop starts at the slow corner,
+and at 0.7 pF the 150 mV loop takes 753 us and the 500 mV loop does not
+settle in 900 us (loop150 and loop500 on the schematic). The cancellation
+injects 1 pF worth of inverted drive, so a smaller C0 leaves negative
+feedthrough and less start-up gain. Cancelling less (xcx of 1.85 pF, the
+least that keeps the feedthrough loop under 0.5 at fast) brought only one of
+the four slow cases at 0.7 pF inside 600 us and raised the start-up
+overshoot at tt from 22% to 40%, so the cancellation stays at 2 pF. The range
+is recorded in Loop start-up over the resonator's C0.
