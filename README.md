@@ -190,14 +190,17 @@ make signoff                # every row of signoff/crovane.toml at every corner
 
 `make loop` draws the core and prints the amplitude error, the settling time
 and the supply current of the 150 mV loop at typical, with the core
-extracted, in about 7 minutes. Five targets run outside CI because
+extracted, in about 7 minutes. Six targets run outside CI because
 they take long: `make model-grid` runs the model bench at typical on the
 extracted core and then its fitted Verilog-A model over Q and Rm
-(`doc/model_grid.md`), `make vstep` steps VDD in the settled loop (`doc/vstep.md`),
-`make crossings` runs the block benches and both loops at the crossings of the
-specification's ranges (`doc/crossings.md`), `make mismatch-groups`
-samples the setpoint with one group of devices mismatched at a time
-(`doc/mismatch_groups.md`), and `make plots` draws the datasheet plots.
+(`doc/model_grid.md`), `make vstep` steps VDD by 0.6 V and by 0.1 V in the
+settled 150 mV loop (`doc/vstep.md`), `make c0-range` runs both loops from the
+supply ramp with the resonator's C0 at 0.5 to 1.5 pF, at tt and slow on the
+schematic (`doc/c0_range.md`), `make crossings` runs the block benches and both
+loops at the crossings of the specification's ranges (`doc/crossings.md`),
+`make mismatch-groups` samples the setpoint with one group of devices
+mismatched at a time (`doc/mismatch_groups.md`), and `make plots` draws the
+datasheet plots.
 
 `make plots` runs loop150, loop500, tia_ac and tia_loop at tt with the core
 extracted and writes the PNGs in `doc/plots/`. Both loops also run once more
@@ -229,7 +232,7 @@ yet.
 | model | the Verilog-A envelope model, compiled with OpenVAF by the model bench |
 | tests | pytest tests of `meas` and of the datasheet scripts, with their small inputs in `tests/cases` and the planted faults in `tests/faults` |
 | signoff | the locked limits, the configurations and the pending list |
-| doc | design review, design failures, layout notes and pictures, crossings, mismatch and supply step records, the datasheet plots and results table with their scripts |
+| doc | design review, design failures, layout notes and pictures, crossings, mismatch, supply step and C0 range records, the datasheet, its plots and results table with their scripts |
 
 ## Open items
 
