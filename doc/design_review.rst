@@ -144,12 +144,14 @@ unless a row names another run.
        as amplitude, so VCTRL dips by about 0.1 V and the amplitude dips
        by about 40% before it recovers.
      - Degrades margin, open
-     - None yet. The settled amplitude moves by only 0.36% from 3.0 to 3.6 V,
+     - None yet. The settled amplitude moves by only 0.42% from 3.0 to 3.6 V,
        which is the row. The servo's replica copies RD to VDD, so a load
        that does not follow VDD means redrawing the servo too. A supply
        feed-forward in the driver alone cut the first dip from 42% to 25%
-       but stretched the recovery, and was not kept (VDD step in the 150 mV
-       loop, Cutting the cause).
+       with the earlier gate coupling but stretched the recovery, and was
+       not kept (VDD step in the 150 mV loop, Cutting the cause). With the
+       present coupling the 0.6 V step moves DRIVE's DC by 186 mV and the
+       amplitude by -27.8%.
      - make vstep, doc/vstep.md
    * - R15
      - Start-up windup. VCTRL wound up to 1.65 to 1.85 V, past the triode's
@@ -165,10 +167,10 @@ unless a row names another run.
        at ground at slow on the 150 mV range, as the review estimated (5 mV
        once settled, in loop150 at slow on CI's extracted netlists with the
        gate saved), so the clamp's 2 nA is missing there; the systematic error at slow on
-       that range stays inside the row. In CI, with the core extracted,
-       the overshoot is 10 to 23% except on the 150 mV range at fast
-       (27.8%), where Cint starts far above its balance. The settling rows
-       read 133 to 344 us.
+       that range stays inside the row. In CI, with the core extracted and
+       the present gate coupling (R18), the overshoot is 10 to 24% except
+       on the 500 mV range at slow (28.3%, 29.0% after the 50 us ramp).
+       The settling rows read 233 to 430 us.
      - loop150 and loop500 print overshoot_pct; settling rows; the
        slow-ramp rows (R20)
    * - R16
@@ -181,8 +183,8 @@ unless a row names another run.
        held to 1.85 pF by the feedthrough loop at fast, and there it moved
        only one slow case at 0.7 pF inside the limit while the overshoot at
        tt rose from 22% to 40%, so the cancellation stays at 2 pF.
-     - make c0-range (Loop start-up over the resonator's C0); the
-       datasheet is to come
+     - make c0-range (Loop start-up over the resonator's C0), the
+       datasheet
    * - R17
      - Setpoint mismatch margin. 30 samples gave sigma 2.84% against 3%.
      - Binding row at risk
@@ -206,8 +208,8 @@ unless a row names another run.
      - Record
      - The dip is now the fundamental of each cycle fitted with a straight
        line, the cycles of the supply edge left out, for steps of 0.6 V and
-       0.1 V. It reads -41.9% and -9.1% for the steps up, so the dip is real
-       (R14).
+       0.1 V. On the present circuit it reads -27.8% and -2.5% for the
+       steps up, so the dip is real (R14).
      - make vstep (VDD step in the 150 mV loop)
    * - R20
      - Start-up rests on the 1 us supply ramp's kick. With a 100 us ramp at

@@ -61,75 +61,76 @@ come from CI's `signoff run signoff/crovane.toml` on a clean clone, with the
 TIA, detector, servo and integrator simulated from their extracted layouts
 and the driver, bias and ladder as schematics. The schematic figures (sch)
 come from `signoff sim signoff/crovane.toml ... --schematic` on the same
-circuit, with every block a schematic. The mismatch row is 30 fixed-seed
-samples at tt in both runs, but extraction renumbers the devices, so the two
-runs draw different samples. A row that states one corner has its figure
-only there.
+circuit, with every block a schematic, and the model rows only from the
+extracted run. The mismatch row is 30 fixed-seed samples at tt in both runs,
+but extraction renumbers the devices, so the two runs draw different
+samples. A row that states one corner has its figure only there. The table
+is written by `doc/results_table.py` (`doc/results_table.md`), and
+`doc/datasheet.md` sets it out for a user of the IP.
 
 | Row | Limit | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
 |---|---|---|---|---|---|---|---|
-| Amplitude error, 150 mV loop at typical | -10 to 10 % | 2.26 | 2.1 |  |  |  |  |
-| Amplitude error, 150 mV range | -10 to 10 % | 2.26 | 2.1 | 1.51 | 1.41 | -0.721 | -0.831 |
-| Amplitude error, 500 mV range | -10 to 10 % | -1.04 | -1.27 | -0.796 | -1.02 | -1.37 | -1.55 |
-| Settling from the supply ramp, 150 mV | at most 600 us | 315 | 340 | 117 | 133 | 280 | 279 |
-| Settling from the supply ramp, 500 mV | at most 600 us | 287 | 286 | 359 | 344 | 241 | 241 |
-| Settling after a 50 us ramp, 150 mV (own row) | at most 600 us |  |  | 308 | 334 |  |  |
-| Settling after a 50 us ramp, 500 mV (own row) | at most 600 us |  |  | 388 | 401 |  |  |
-| Overshoot of a 4% setpoint step, 150 mV (own row) | at most 25 % | 0.06 | 0.0751 | 7.89 | 9.41 | 0.106 | 0.119 |
-| Overshoot of a 4% setpoint step, 500 mV (own row) | at most 25 % | 0.489 | 0.522 | 0.554 | 0.609 | 1.85 | 1.88 |
-| Amplitude change, 3.0 to 3.6 V | at most 3 % | 0.411 | 0.417 |  |  |  |  |
+| Amplitude error, 150 mV loop at typical | -10 to 10 % | 2.13 | 2.05 |  |  |  |  |
+| Amplitude error, 150 mV range | -10 to 10 % | 2.13 | 2.05 | 2.26 | 2.18 | -3.81 | -3.82 |
+| Amplitude error, 500 mV range | -10 to 10 % | 1.62 | 1.56 | 2.17 | 2.07 | -0.0259 | 0.0228 |
+| Settling from the supply ramp, 150 mV | at most 600 us | 312 | 323 | 319 | 318 | 114 | 233 |
+| Settling from the supply ramp, 500 mV | at most 600 us | 333 | 345 | 438 | 430 | 272 | 281 |
+| Settling after a 50 us ramp, 150 mV (own row) | at most 600 us |  |  | 289 | 305 |  |  |
+| Settling after a 50 us ramp, 500 mV (own row) | at most 600 us |  |  | 404 | 410 |  |  |
+| Overshoot of a 4% setpoint step, 150 mV (own row) | at most 25 % | 0.331 | 0.366 | 12.7 | 14.2 | 0.107 | 0.115 |
+| Overshoot of a 4% setpoint step, 500 mV (own row) | at most 25 % | 2.36 | 2.52 | 1.55 | 1.68 | 4.39 | 4.58 |
+| Amplitude change, 3.0 to 3.6 V | at most 3 % | 0.43 | 0.422 |  |  |  |  |
 | VCTRL move in 100 us, 20% step up | at least 5 mV | 76.1 | 74.9 | 102 | 99.9 | 65.6 | 64.8 |
 | VCTRL move in 100 us, 20% step down | at least 5 mV | 81.2 | 80.9 | 118 | 118 | 65.2 | 64.6 |
-| TIA phase margin, worst over VCTRL | at least 55 deg | 64.6 | 64.3 | 69.5 | 69.1 | 59.5 | 59.1 |
-| Servo phase margin | at least 45 deg | 83 | 82.7 | 78.6 | 78.2 | 86.1 | 85.8 |
+| TIA phase margin, worst over VCTRL | at least 55 deg | 64.1 | 63.8 | 69.1 | 68.8 | 58.5 | 58.2 |
+| Servo phase margin | at least 45 deg | 85.3 | 84.9 | 82.5 | 82 | 87.3 | 86.9 |
 | Bias start-up | at most 20 us | 2.26 | 2.26 | 2.39 | 2.39 | 2.09 | 2.09 |
-| Transimpedance tuning at 1 MHz | at least 20 dB |  |  | 27.6 | 27.8 |  |  |
+| Transimpedance tuning at 1 MHz | at least 20 dB |  |  | 26.8 | 26.9 |  |  |
 | VDD current, 500 mV range | at most 300 uA | 263 | 263 |  |  |  |  |
-| Setpoint error sigma, 150 mV, 30 samples | at most 3 % | 1.4 | 1.6 |  |  |  |  |
-| TIA HD2, 500 mV range (stretch) | at most -40 dBc | -21.5 | -21.2 | -20.5 | -20.3 | -22.5 | -22.1 |
-| Model against transistors, settled amplitude | at most 5 % | 1.60 | 1.64 | 1.95 | 1.98 | 1.20 | 1.20 |
-| TIA HD3, 500 mV range (stretch) | at most -40 dBc | -40.77 | -40.02 | -40.77 | -40.07 | -40.82 | -39.99 |
-| Frequency pull at Q of 2,000, model (stretch) | at most 50 ppm | 121 | 121 | 167 | 166 | 76.0 | 75.8 |
+| Setpoint error sigma, 150 mV, 30 samples | at most 3 % | 1.52 | 1.65 |  |  |  |  |
+| Model against transistors | at most 5 % |  | 0.377 |  | 0.613 |  | 0.829 |
+| TIA HD2, 500 mV range (stretch) | at most -40 dBc | -18.8 | -18.5 | -18 | -17.8 | -19.5 | -19.2 |
+| TIA HD3, 500 mV range (stretch) | at most -40 dBc | -33.8 | -33.2 | -33.5 | -33 | -33.8 | -33.2 |
+| Frequency pull at Q of 2,000, model (stretch) | at most 50 ppm |  | 9.3 |  | 47.7 |  | 31.1 |
 
 Every row passes on the extracted core except the stretch rows on the TIA's
-distortion (HD3 misses by 0.01 dB at fast, extracted) and on the frequency
-pull at a Q of 2,000, which the model puts at 76 to 166 ppm because the loop
-phase at fs is -14 to -27 deg at balance. The two model rows come from
-`signoff sim signoff/crovane.toml model` at each corner, not from a CI run
-(`doc/model.md`). The same runs printed these design figures beside the rows.
+distortion. The driver's gate coupling, which holds the loop phase at fs
+within 10 degrees at every corner, costs about 3 and 7 dB of HD2 and HD3
+(`doc/failures.md`). The same runs printed these design figures beside the
+rows.
 
 | Figure | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
 |---|---|---|---|---|---|---|
-| Start-up overshoot, 150 mV (aim 25%) (%) | 22 | 19.1 | 9.82 | 9.57 | 27.2 | 27.8 |
-| Start-up overshoot, 500 mV (aim 25%) (%) | 22.7 | 23 | 19.7 | 19.3 | 22.4 | 23 |
-| Oscillation frequency against fs, 150 mV (%) | -0.263 | -0.262 | -0.305 | -0.305 | -0.218 | -0.218 |
-| DRIVE second harmonic, 500 mV (%) | 9.04 | 9.35 | 10.1 | 10.4 | 8.16 | 8.5 |
-| Feedthrough loop gain, motional branch removed | 0.406 | 0.406 | 0.304 | 0.304 | 0.451 | 0.451 |
-| Oscillator loop phase at fs, triode off (deg) | -52.5 | -53 | -68.4 | -69 | -23.7 | -23.9 |
-| DRIVE DC within 15 mV of VCM after the ramp (us) | 62.4 | 63.2 | 70.3 | 62.2 | 33.2 | 39.1 |
+| Start-up overshoot, 150 mV (aim 25%) (%) | 16.4 | 15.6 | 16.8 | 17.5 | 9.92 | 10.1 |
+| Start-up overshoot, 500 mV (aim 25%) (%) | 23.2 | 23.5 | 27.1 | 28.3 | 16.1 | 17 |
+| Oscillation frequency against fs, 150 mV (%) | -0.146 | -0.146 | -0.183 | -0.184 | -0.109 | -0.109 |
+| DRIVE second harmonic, 500 mV (%) | 13.1 | 13.5 | 14.5 | 14.8 | 12.1 | 12.6 |
+| Feedthrough loop gain, motional branch removed | 0.37 | 0.37 | 0.277 | 0.276 | 0.416 | 0.416 |
+| Oscillator loop phase at fs, balance VCTRL (deg) | -2.29 | -2.23 | -8.58 | -8.51 | 4.75 | 4.81 |
+| Oscillator loop phase at fs, triode off (deg) | -31.4 | -31.9 | -48.9 | -49.4 | -1.74 | -1.83 |
+| DRIVE DC within 15 mV of VCM after the ramp (us) | 8.64 | 9.95 | 10.9 | 20 | 6.54 | 7.18 |
 | VDD current, 500 mV range (uA) | 263 | 263 | 213 | 213 | 329 | 329 |
 
-The oscillation frequency figures hold the transient's own error: at the loop
-benches' step, ngspice rings the bench resonator alone 1,310 ppm low, so the
-loop's pull from fs is about -0.13% at typical. The model bench takes the loop's
-frequency against the lone resonator for that reason (`doc/model.md`).
+The oscillation frequency figures hold the transient's own error. At the
+loop benches' step, ngspice rings the bench resonator alone 1,310 ppm low
+(0.006% at a 2 ns step), so nearly all of the -0.15% at tt is the
+integration method. The model bench takes the loop's frequency against the
+lone resonator for that reason (`doc/model.md`), and the pull row is the
+model's.
 
 The start-up overshoot is the largest per-cycle amplitude over the setpoint,
 taken as a running median of five cycles. The aim of 25% is missed on the
-150 mV range at fast (27.8% extracted). There the integrator's state starts
-at its limit, about 0.1 V below the turn-on edge, while the balance lies
-0.33 V below it, so the amplitude rises once more while Cint comes down. The
-attempts are in `doc/failures.md`.
+500 mV range at slow (28.3% extracted). The attempts are in
+`doc/failures.md`.
 
-The servo bench feeds the
-driver's input from a 2.0 V bench source through 1 kOhm, standing for the TIA
-output, with a 100 mV, 1 MHz tone on it; the loop benches run the real TIA.
-The VDD current row is stated at typical only. At the fast corner the
-driver's rppd load alone takes (VDD - 1.3 V) / 12 kOhm, so the whole IP draws
-329 uA there. The second harmonic on DRIVE is 8 to 10% at 500 mV because the
-triode still bends the TIA output. The amplitude is taken as the fundamental,
-so this does not move the amplitude rows, but the plan's target of 2% is not
-met. The setpoint mismatch is recorded by group in `doc/mismatch.md`, and the
+The servo bench feeds the driver's input from a 2.0 V bench source through
+1 kOhm, standing for the TIA output, with a 100 mV, 1 MHz tone on it; the
+loop benches run the real TIA. The VDD current row is stated at typical
+only. At the fast corner the driver's rppd load alone takes (VDD - 1.3 V) /
+12 kOhm, so the whole IP draws 329 uA there. The second harmonic on DRIVE is
+12 to 15% at 500 mV. The amplitude is taken as the fundamental, so this does
+not move the amplitude rows, but the plan's target of 2% is not met. The
+setpoint mismatch is recorded by group in `doc/mismatch.md`, and the
 crossings of the specification's ranges in `doc/crossings.md`.
 
 ## Layout
@@ -177,9 +178,8 @@ detector's own row catches it.
 
 The machine needs ngspice 45 with OSDI, OpenVAF, Magic, the IHP SG13G2 kit under
 `$PDK_ROOT` and the `signoff` command, which this project relies on as its
-sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off.
-With the planted circuit faults and the datasheet still open, a whole run of
-`signoff/crovane.toml` ends in SIGNOFF OPEN.
+sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off,
+and every configuration in `signoff/` ends in SIGNOFF PASS in CI.
 
 ```
 make setup && make loop     # Python packages, then the 150 mV loop at typical
@@ -236,5 +236,7 @@ yet.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the two planted faults
-in circuits and the datasheet.
+`signoff/pending` holds no open item. The stretch rows on the TIA's HD2 and
+HD3 at 500 mV are printed as missed in every run and gate nothing, and the
+start-up overshoot of the 500 mV loop at slow misses the design's own aim of
+25% (`doc/failures.md`).

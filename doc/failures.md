@@ -325,3 +325,15 @@ least that keeps the feedthrough loop under 0.5 at fast) brought only one of
 the four slow cases at 0.7 pF inside 600 us and raised the start-up
 overshoot at tt from 22% to 40%, so the cancellation stays at 2 pF. The range
 is recorded in Loop start-up over the resonator's C0.
+
+## Start-up overshoot after the gate coupling moved
+
+With the driver's gate coupling at 60 kOhm and 4 pF (the note on the loop
+phase at fs), the start-up overshoot moved. In CI, with the core extracted,
+the 150 mV loop at fast now reads 10.1% (27.8% before), and the 500 mV loop
+at slow reads 28.3%, and 29.0% after the 50 us ramp, against 19.3% before
+and the aim of 25%. The coupling takes about 10% of the driver's gain, so
+VCTRL balances about 30 mV higher, closer to Cint's limit. The cause of the
+larger overshoot at slow was not traced further. No row depends on
+the overshoot, and the loop still settles in 430 us there. It stays open as
+a design figure.

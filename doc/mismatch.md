@@ -57,9 +57,11 @@ tail.
 | 3 | servo mirror 6/6, four times its area | all four core blocks extracted | 30 | 1.70% | 1.36% | 3.97% |
 | 4 | Rz of 6 MOhm (for the loop's damping) | all four core blocks extracted, CI | 30 | 1.76% | 1.60% | 4.13% |
 | 4 | the same | schematics | 30 | 1.77% | 1.40% | 4.42% |
+| 5 | driver gate coupling of 60 kOhm and 4 pF (for the loop phase at fs) | all four core blocks extracted, CI | 30 | 1.99% | 1.65% | 4.64% |
+| 5 | the same | schematics | 30 | 1.98% | 1.52% | 4.80% |
 
 Runs 2 and 3 are `signoff sim signoff/crovane.toml setpoint --corner tt
---samples 30`, the same draw as the CI run. Run 4 is CI's own `signoff run`
+--samples 30`, the same draw as the CI run. Runs 4 and 5 are CI's own `signoff run`
 on a clean clone, beside `signoff sim ... --schematic` on the same circuit. Extraction renumbers the devices,
 so the draws of runs 2 and 3 fall on different devices and are not paired
 samples. The mean is the systematic error at tt, which the corner rows hold.

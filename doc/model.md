@@ -50,24 +50,24 @@ is 6) would grow without bound.
 
 ## Parameters and their fit
 
-| Parameter | Meaning | Fitted from | tt, extracted |
+| Parameter | Meaning | Fitted from | tt, extracted (CI run) |
 |---|---|---|---|
 | q, rm, fs, range | resonator and range (0 for 150 mV, 1 for 500 mV) | set by the user | 200, 40 kOhm, 1.00116 MHz |
 | rppd | Rf with the triode off | loop gain over VCTRL | 53.7 kOhm |
 | ktri, vedge, vsmooth | triode conductance slope, turn-on edge and its rounding | loop gain over VCTRL | 0.401 mS/V, 1.348 V, 46.9 mV |
-| ceff, phi0 | feedback capacitance and the fixed lag | loop gain over VCTRL | 3.66 pF, -13.6 deg |
-| ad0 | driver gain with the motional branch removed | feedthrough run | 5.05 |
-| rload | resistance in series with Rm | loop phase turn across fs | 9.92 kOhm |
-| yft_re, yft_im | C0 feedthrough less its cancellation, as an admittance | feedthrough run | -0.018 uS, 2.13 uS |
-| comp, comp_span | gain change with amplitude (per V^2) and the largest amplitude it was fitted at | drive gain on the stepped tone | -0.146, 599 mV |
+| ceff, phi0 | feedback capacitance and the fixed phase (a lead, from the driver's gate coupling) | loop gain over VCTRL | 3.66 pF, +7.5 deg |
+| ad0 | driver gain with the motional branch removed | feedthrough run | 4.28 |
+| rload | resistance in series with Rm | loop phase turn across fs | 9.52 kOhm |
+| yft_re, yft_im | C0 feedthrough less its cancellation, as an admittance | feedthrough run | -0.014 uS, 2.14 uS |
+| comp, comp_span | gain change with amplitude (per V^2) and the largest amplitude it was fitted at | drive gain on the stepped tone | -0.234, 625 mV |
 | amax | DRIVE's DC, where the driver clips at ground | stepped tone, at its operating point | 1.293 V |
-| det_zero, det_slope, det_curv, det_low, det_high (_150, _500) | detector transfer on each range | stepped tone | zero 156.1 and 504.3 mV, slope 0.632 and 0.755 |
-| gm_150, gm_500, vos_150, vos_500 | OTA transconductance and input offset | integrator run | 398 and 115 nS, -0.69 and -2.29 mV |
+| det_zero, det_slope, det_curv, det_low, det_high (_150, _500) | detector transfer on each range | stepped tone | zero 157.0 and 516.0 mV, slope 0.622 and 0.734 |
+| gm_150, gm_500, vos_150, vos_500 | OTA transconductance and input offset | integrator run | 398 and 115 nS, -1.86 and -6.33 mV |
 | itail | OTA tail current | integrator run | 41.1 nA |
-| cint, rz | integrating capacitor and zero resistor | integrator run | 15.6 pF, 7.02 MOhm |
-| cvctrl | triode gate's load on VCTRL | VCTRL behind 6 MOhm | 2.23 pF |
+| cint, rz | integrating capacitor and zero resistor | integrator run | 15.9 pF, 7.00 MOhm |
+| cvctrl | triode gate's load on VCTRL | VCTRL behind 6 MOhm | 2.22 pF |
 | vhigh, zhigh, ilimit, vlow | VCTRL clamp, Cint's limit and its current, low rail | integrator run | 1.477 V, 1.320 V, 22.4 nA, 0 V |
-| vslope | slope of the clamp and limit leakage | integrator run, OUT held 80 mV apart | 35.1 mV |
+| vslope | slope of the clamp and limit leakage | integrator run, OUT held 80 mV apart | 27.3 mV |
 
 The block runs are plain decks in `benches/`, included with the kit's header
 and the cell netlists that signoff passes in (the extracted core in CI).
@@ -116,40 +116,38 @@ the larger of the two ranges' |model - transistors| / transistors.
 `pull_q2000_ppm` is the model's pull at a Q of 2,000 and 40 kOhm, the larger
 of the two ranges.
 
-These runs were made with `signoff sim signoff/crovane.toml model --corner
-CORNER`, with the core extracted (ext) or with `--schematic` (sch). The tt ext
-run is the one that `make model-grid` made. Each model column and the loop
-column beside it come from the same run. The loop's pull is its frequency
-against the lone bench resonator (see below).
+These figures come from the model bench in CI's `signoff run
+signoff/crovane.toml` on a clean clone, with the core extracted. Each model
+column and the loop column beside it come from the same run. The loop's pull
+is its frequency against the lone bench resonator (see below).
 
-| Run | Model 150 (mV) | Loop 150 (mV) | Model 500 (mV) | Loop 500 (mV) | amp_match_pct | pull_q2000_ppm (model) | VCTRL at 150 mV, model / loop (V) | Pull at Q 200, model / loop (ppm) |
+| Corner | Model 150 (mV) | Loop 150 (mV) | Model 500 (mV) | Loop 500 (mV) | amp_match_pct | pull_q2000_ppm (model) | VCTRL at 150 mV, model / loop (V) | Pull at Q 200, model / loop (ppm) |
 |---|---|---|---|---|---|---|---|---|
-| tt ext | 154.3 | 152.4 | 499.4 | 491.3 | 1.64 | 121 | 1.155 / 1.160 | -1211 / -1272 |
-| tt sch | 154.4 | 152.6 | 500.4 | 492.6 | 1.60 | 121 | 1.155 / 1.160 | -1214 / -1271 |
-| slow ext | 153.1 | 151.3 | 500.0 | 490.3 | 1.98 | 166 | 1.079 / 1.083 | -1662 / -1714 |
-| slow sch | 153.3 | 151.4 | 501.1 | 491.5 | 1.95 | 167 | 1.079 / 1.083 | -1667 / -1712 |
-| fast ext | 149.4 | 147.7 | 495.8 | 491.1 | 1.20 | 76 | 1.250 / 1.256 | -758 / -836 |
-| fast sch | 149.6 | 147.9 | 497.0 | 492.1 | 1.20 | 76 | 1.250 / 1.256 | -760 / -836 |
+| tt | 153.4 | 152.9 | 506.2 | 506.7 | 0.38 | 9.3 | 1.185 / 1.186 | -93 / -127 |
+| slow | 153.9 | 153.0 | 511.2 | 508.7 | 0.61 | 47.7 | 1.089 / 1.090 | -477 / -500 |
+| fast | 144.5 | 143.6 | 494.8 | 499.0 | 0.83 | 31.1 | 1.313 / 1.314 | +297 / +257 |
 
-Every run meets the specification's 5% on the model's agreement. The stretch
-row on the pull at a Q of 2,000 is missed at every corner, by 1.5 to 3.3
-times its 50 ppm, because the loop phase at fs is -14 to -27 deg at balance.
-Meeting it needs the loop phase at balance within about 9 deg of zero, which
-is a change to the TIA, not to the model.
+Every corner meets the specification's 5% on the model's agreement, and the
+stretch row on the pull at a Q of 2,000 is met at every corner, with slow the
+closest at 47.7 ppm against 50. The driver's gate coupling leads the loop by
+about 25 degrees at fs and brings the loop phase at balance to -8.6, -1.7
+and +5.6 degrees (slow, tt, fast, the model's figure). Before it, the same
+bench read 76 to 167 ppm (`doc/failures.md`, the note on the loop phase at
+fs).
 
-The model sits 1.2 to 2.0% above the transistors, more on the 500 mV range. The
-DRIVE waveform in the loop has its second and third harmonics about 10 and 25
-deg later against the fundamental than on the stepped tone, which lifts the
-positive peak that the detector follows by about 1.3% of the amplitude at 500
-mV. The stepped tone reproduces the harmonic levels to about 1% of the
-fundamental, and the cause of the phase difference is not found.
+The model and the loop agree on the settled amplitude within 1%. An earlier
+fit on the circuit with the 80 kHz gate coupling read 1.2 to 2.0% high, more
+on the 500 mV range, because DRIVE's harmonics then sat later against the
+fundamental in the loop than on the stepped tone. With the present coupling
+the model reads 0.4 to 0.6% high on the 150 mV range at every corner, and
+on the 500 mV range 0.5% high at slow and 0.1 and 0.8% low at tt and fast.
 
-The bench took 3.4 to 3.8 minutes of wall time and 6.0 to 6.9 CPU-minutes a
-corner on the extracted core (tt in a run of its own: 3 min 32 s of wall time,
-6 min 16 s of CPU), and 1.3 minutes of wall time and 2.5 CPU-minutes a corner
-on the schematic. The two
-400 us transistor loops take about 5 of those CPU-minutes. They run side by
-side, as do the two stepped-tone runs, and every ngspice run is single-threaded.
+The bench took 5.3 to 5.8 minutes of wall time a corner in CI, with the
+other benches running beside it on the same 8 cores. In a run of its own at
+tt on the extracted core it took about 3.5 minutes of wall time and 6.3
+CPU-minutes. The two 400 us transistor loops take about 5 of those
+CPU-minutes. They run side by side, as do the two stepped-tone runs, and
+every ngspice run is single-threaded.
 
 ### The transient's own frequency error
 
@@ -157,10 +155,10 @@ At the loop benches' step (5 ns, at most 10 ns, gear), ngspice rings the bench
 resonator alone 1,310 ppm below its analytic frequency. The oscillation
 frequency of every loop bench carries that error, so the bench takes the
 loop's frequency against the lone resonator rung at the same step
-(`model_ring.sp`) and prints it as `loop_pull_q200_ppm`. At tt that reads
--1,272 ppm against the model's -1,211 ppm. The README's oscillation frequency
-figures (-0.26% at tt) are the plain frequency and still hold the error, so
-the loop's own pull there is about -0.13%.
+(`model_ring.sp`) and prints it as `loop_pull_q200_ppm`. In CI at tt that
+reads -127 ppm against the model's -93 ppm, at slow -500 against -477 and at
+fast +257 against +297. The README's oscillation frequency figures (-0.15%
+at tt) are the plain frequency and still hold the error.
 
 ## Over Q and Rm
 
@@ -170,19 +168,22 @@ on both ranges, and writes `doc/model_grid.md`. These are the model's figures
 alone, because no transistor loop was run away from a Q of 200 and 40 kOhm.
 
 The loop starts everywhere on the grid, since the in-phase gain with the
-triode off is 1.18 even at 120 kOhm. Up to 90 kOhm it settles within 10% of the
-setpoint on both ranges. At 120 kOhm it does not reach the setpoint. Once the
-error is small, VCTRL falls back toward Cint, which its limit holds about 0.16 V
-below the clamp, and there the in-phase gain is below 1. So the envelope
-settles 21 to 24% low, with the OTA's standing current through Rz holding
-VCTRL up. The same effect already lowers the amplitude at 60 and 90 kOhm, to
-149.6 and 135.8 mV on the 150 mV range against 154.3 mV at 40 kOhm.
+triode off is 1.18 even at 120 kOhm. Up to 60 kOhm it settles within 10% of
+the setpoint on both ranges (148.5 and 494.8 mV at 60 kOhm). At 90 kOhm the
+150 mV range settles 11.7% low and the 500 mV range 9.3% low, and at
+120 kOhm the 150 mV range settles 29.5% low while the 500 mV range never
+reaches its setpoint. Once the error is small, VCTRL falls back toward Cint,
+which its limit holds about 0.16 V below the clamp, and there the in-phase
+gain at a large Rm is below 1, so the envelope settles low with the OTA's
+standing current through Rz holding VCTRL up.
 
-Settling grows with Q, because the envelope's time constant is 2Q / w0 and the
-integrator is sized for a Q of 200. At 40 kOhm it takes 0.29 ms at a Q of 200,
-1.7 ms at 2,000 and 11 ms at 20,000. The pull falls as 1 / Q, from -1,210 ppm at
-200 to -121 ppm at 2,000 and -12 ppm at 20,000, so 50 ppm is met from a Q of
-about 5,000.
+Settling grows with Q, because the envelope's time constant is 2Q / w0 and
+the integrator is sized for a Q of 200. At 40 kOhm on the 150 mV range it
+takes 0.28 ms at a Q of 200, 1.7 ms at 2,000 and 11 ms at 20,000. The pull
+falls as 1 / Q and moves with Rm. At 40 kOhm on the 150 mV range it is
+-93 ppm at a Q of 200, -9.3 ppm at 2,000 and -0.93 ppm at 20,000, and at a Q
+of 2,000 it runs from +21 ppm at 15 kOhm to -93 ppm at 120 kOhm, so the
+50 ppm of the stretch row holds there from 15 to 60 kOhm on both ranges.
 
 ## Using the model
 
@@ -196,12 +197,13 @@ voltage.
 ```
 * Crovane envelope at a Q of 5,000 and 60 kOhm, 150 mV range
 .model env crovane_envelope q=5000 rm=60e3 fs=1.00116e6 range=0
-+ rppd=53.73e3 ktri=4.011e-4 vedge=1.3476 vsmooth=0.04686 ceff=3.657e-12 phi0=-0.2375
-+ ad0=5.050 rload=9924 yft_re=-1.817e-8 yft_im=2.133e-6 comp=-0.1460 comp_span=0.5994 amax=1.2926
-+ det_zero_150=0.15614 det_slope_150=0.6321 det_curv_150=-0.1754 det_low_150=0.1324 det_high_150=0.1732
-+ det_zero_500=0.50430 det_slope_500=0.7553 det_curv_500=-0.6248 det_low_500=0.4499 det_high_500=0.5994
-+ gm_150=3.982e-7 gm_500=1.151e-7 vos_150=-6.905e-4 vos_500=-2.293e-3 itail=4.109e-8
-+ cint=1.559e-11 rz=7.022e6 cvctrl=2.231e-12 vhigh=1.4774 zhigh=1.3202 ilimit=2.238e-8 vlow=0 vslope=0.03513
++ rppd=5.38e+04 ktri=0.0004015 vedge=1.348 vsmooth=0.04686 ceff=3.664e-12 phi0=0.1315
++ ad0=4.283 rload=9516 yft_re=-1.378e-08 yft_im=2.136e-06 comp=-0.2343 comp_span=0.6255
++ amax=1.293 det_zero_150=0.157 det_slope_150=0.6223 det_curv_150=-0.2075 det_low_150=0.1338
++ det_high_150=0.1754 det_zero_500=0.516 det_slope_500=0.7344 det_curv_500=-0.5149
++ det_low_500=0.4631 det_high_500=0.6255 gm_150=3.983e-07 gm_500=1.151e-07 vos_150=-0.001859
++ vos_500=-0.006329 itail=4.109e-08 cint=1.589e-11 rz=7.003e+06 cvctrl=2.225e-12 vhigh=1.477
++ zhigh=1.32 ilimit=2.244e-08 vlow=8.247e-08 vslope=0.02725
 n1 amp vctrl z pull env
 .ic v(amp)=2m v(vctrl)=1.4774 v(z)=1.3202
 .control
@@ -213,7 +215,7 @@ plot v(amp) v(vctrl)
 .end
 ```
 
-The values above are the tt fit on the extracted core. `make model-grid`
+The values above are the tt fit on the extracted core, from the model bench of CI's run. `make model-grid`
 sweeps the model over Q and Rm on both ranges and writes
 `doc/model_grid.md`.
 

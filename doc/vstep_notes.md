@@ -18,14 +18,13 @@ amplitude itself cannot move far within the one or two cycles left out.
 ## Reading the record
 
 The dip is real and is not the DC step counted as amplitude. With VDD 0.6 V
-higher, the 12 kOhm load (returned to VDD) lifts DRIVE's DC by about 0.39 V
-in the first cycle, and the DC is back within about 8 us. VCTRL meanwhile
-falls from 1.164 V to 1.054 V within 16 us and the amplitude from 156 mV to
-90 mV, before the loop recovers. That is what the amplitude loop does when
-the detector's peak follower reads the DC step as a larger amplitude, though
-HOLD is not saved in this bench. On the way down the DC falls, VCTRL rises
-and the amplitude overshoots by 25%. The 0.1 V step dips about a fifth as
-far.
+higher, the 12 kOhm load (returned to VDD) lifts DRIVE's DC by 186 mV, and
+VCTRL falls from 1.19 V to 1.11 V within 15 us before the loop recovers.
+That is what the amplitude loop does when the detector's peak follower reads
+the DC step as a larger amplitude, though HOLD is not saved in this bench.
+On the way down the DC falls, VCTRL rises to 1.22 V and the amplitude
+overshoots by 6.7%. The 0.1 V step moves the amplitude by 2.5% and never
+leaves the 3% band.
 
 The earlier figure of -95.5% for the 0.6 V step came from the plain one-cycle
 fundamental, which counts a DC ramp of D over one cycle as an amplitude of
@@ -47,7 +46,10 @@ the servo. Two such loads were weighed and not simulated:
 | RD returned to a regulated rail | no rail above REF (2.0 V) exists, and at 2.0 V the 12 kOhm load leaves about 58 uA, too little for Ad near 5 without a new bias and RS |
 
 One change that leaves the replica alone was simulated, a feed-forward in
-the driver. An extra NMOS (10 um by 0.5 um, 12 kOhm of source degeneration)
+the driver. It was tried before the driver's gate coupling moved to 60 kOhm
+and 4 pF for the loop phase at fs, so the "Now" column below is that earlier
+circuit (with the present coupling the same 0.6 V step reads -27.8% and
+186 mV, as in the table at the top). An extra NMOS (10 um by 0.5 um, 12 kOhm of source degeneration)
 hangs on DRIVE with its gate coupled to VDD through 1 pF and returned to the
 driver's BIAS through 2 MOhm. A VDD step is meant to lift its current by
 about dVDD / RD for about 2 us while the preset takes over. It was run on the
