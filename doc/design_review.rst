@@ -176,13 +176,13 @@ unless a row names another run.
    * - R16
      - Start-up gain rests on C0 matching the cancellation. A C0 of 0.5 pF
        leaves the feedthrough negative and slows the start.
-     - Degrades start-up, open
-     - Recorded on the schematic at tt and slow. Both loops settle by 600 us
-       from 1.0 to 1.5 pF, and at slow neither starts at 0.5 pF. Above 1 pF
-       the start-up overshoot grows to hundreds of %. Cancelling less is
-       held to 1.85 pF by the feedthrough loop at fast, and there it moved
-       only one slow case at 0.7 pF inside the limit while the overshoot at
-       tt rose from 22% to 40%, so the cancellation stays at 2 pF.
+     - Degrades start-up
+     - Recorded on the schematic at tt and slow. With the gate coupling of
+       R18 both loops settle by 600 us from 0.7 to 1.5 pF, and at 0.5 pF
+       only the 500 mV loop at slow misses (766 us). The start-up overshoot
+       reaches 34 to 50% at 1.5 pF. On the earlier circuit the range began
+       between 0.7 and 1.0 pF, and cancelling less was held to 1.85 pF by the
+       feedthrough loop at fast, so the cancellation stays at 2 pF.
      - make c0-range (Loop start-up over the resonator's C0), the
        datasheet
    * - R17

@@ -3,34 +3,28 @@
 The driver's inverter puts an inverted half-scale copy of DRIVE into 2 pF on
 SENSE, so it cancels 1 pF of feedthrough. With a smaller C0 the net
 feedthrough turns negative, the start-up gain falls and the envelope grows
-more slowly. At the typical corner the loops still start at 0.5 pF, but the
-500 mV loop needs 686 us (811 us after a 50 us ramp) and the 150 mV loop
-607 us after a 50 us ramp. At the slow corner neither loop starts at 0.5 pF,
-and at 0.7 pF the 150 mV loop takes 753 us while the 500 mV loop has not
-settled by the end of the run. Every case from 1.0 to 1.5 pF meets both
-limits at both corners, so the range over which both loops settle by 600 us
-starts between 0.7 and 1.0 pF and reaches at least 1.5 pF.
+more slowly. Every case from 0.7 to 1.5 pF meets both limits at both
+corners, and at 0.5 pF only the 500 mV loop at slow misses, settling in
+766 us (831 us after a 50 us ramp). So the range over which both loops
+settle by 600 us runs from between 0.5 and 0.7 pF to at least 1.5 pF.
 
 Above 1 pF the net feedthrough is positive and the start-up gain rises. The
-loops still settle in 150 to 300 us, but the envelope overshoots far past the
-setpoint before the integrator brings VCTRL down: 154% at 1.3 pF and 311% at
-1.5 pF on the 150 mV range at tt, and 475% at 1.5 pF at slow. No row limits
-this overshoot, and its aim of 25% is only a design figure, but at 1.5 pF
-and slow the 150 mV range briefly swings DRIVE by about 0.85 V peak. The two
-stretch rows on the TIA's distortion also read worse there (HD2 of
--18.2 dBc at slow, HD3 of -32.6 dBc at tt, both at 1.5 pF).
+loops settle in 186 to 381 us, and the start-up overshoot reaches 34 to 44%
+on the 150 mV range at slow and 50% on the 500 mV range at tt after the
+50 us ramp, all at 1.5 pF, against the design's aim of 25%. No row limits it.
 
-The feedthrough loop of bench tia_loop (motional branch removed) was read at
-the same values with `signoff sim signoff/crovane.toml tia_loop --corner
-tt,slow --schematic --at c0=...`. It is 0.21 (tt) and 0.30 (slow) at 0.5 pF
-and 0.10 at 0.7 pF, against 0.41 and 0.30 at 1 pF. At 1.3 and 1.5 pF the
-bench reads no phase margin, because near the top of the VCTRL sweep (1.2
-to 1.4 V, the triode nearly off) the op-amp loop gain is already below one at
-2 MHz, the bottom of its sweep. Those points were not looked into further.
+The range is wider than on the earlier circuit, whose gate coupling sat at
+80 kHz (200 kOhm of rhigh and 10 pF). There neither loop started at 0.5 pF at
+slow, the 150 mV loop took 753 us at 0.7 pF, and the overshoot reached 154 to
+475% at 1.3 and 1.5 pF. The coupling of 60 kOhm and 4 pF was chosen for the
+loop phase at fs (`doc/failures.md`). It changed both that phase and the
+driver's gain, and the two effects on the C0 range were not separated.
 
 ## Cancelling less than all of C0
 
-A smaller cancellation capacitor (xcx) moves the balance point above 1 pF, so
+This study was run on the earlier circuit, with the 80 kHz gate coupling,
+and was not repeated after the coupling changed. A smaller cancellation
+capacitor (xcx) moves the balance point above 1 pF, so
 a small C0 leaves less negative feedthrough. We keep the
 feedthrough loop under 0.5 at tt, slow and fast, and the TIA's phase margin
 must hold its row. Each value below was run with

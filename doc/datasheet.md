@@ -35,7 +35,7 @@ names its runs.
 | Resonator | Rm 40 kOhm, Q 200, fs 1.00116 MHz | the benches' resonator: 1.27 H, 19.9 fF, 1 pF of feedthrough C0 and 2 pF of pad on each electrode |
 | Motional resistance | 15 to 60 kOhm | both ranges within 10% of the setpoint (envelope model, see "Resonator range"), and to 90 kOhm on the 500 mV range |
 | Q | 200 to 20,000 | envelope model; settling grows with Q |
-| Feedthrough C0 | see "Resonator range" | the driver cancels 1 pF |
+| Feedthrough C0 | 0.7 to 1.5 pF | both loops settle by 600 us at tt and slow (schematic); the driver cancels 1 pF |
 
 The corners are tt (3.3 V, 27 C), slow (ss devices, wcs resistors and
 capacitors, 3.0 V, -40 C) and fast (ff, bcs, 3.6 V, 105 C).
@@ -202,7 +202,23 @@ moves with Rm, because the phase of the rest of the loop is weighed against
 Rm. At a Q of 2,000 on the 150 mV range it reads +21 ppm at 15 kOhm, +0.9 at
 30, -9.3 at 40, -28 at 60, -58 at 90 and -93 at 120 kOhm.
 
-@@C0@@
+The start-up gain also rests on the resonator's feedthrough C0, because the
+driver cancels 1 pF of it. `make c0-range` runs both loops from the supply
+ramp at tt and slow with C0 from 0.5 to 1.5 pF (schematic,
+`doc/c0_range.md`):
+
+| C0 (pF) | tt, both ranges | slow, 150 mV | slow, 500 mV |
+|---|---|---|---|
+| 0.5 | settled by 488 us | settled by 470 us | 766 us (831 us after a 50 us ramp) |
+| 0.7 | settled by 401 us | settled by 397 us | settled by 559 us |
+| 1.0 | settled by 333 us | settled by 319 us | settled by 438 us |
+| 1.3 | settled by 298 us | settled by 267 us | settled by 381 us |
+| 1.5 | settled by 289 us | settled by 208 us | settled by 350 us |
+
+Both loops settle within 10% by 600 us from 0.7 to 1.5 pF at both corners,
+and at 0.5 pF everything but the 500 mV loop at slow does. Above 1 pF the
+start-up overshoot grows to 34 to 50% at 1.5 pF, against the design's aim of
+25%.
 
 ## Supply step
 

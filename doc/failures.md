@@ -326,6 +326,11 @@ the four slow cases at 0.7 pF inside 600 us and raised the start-up
 overshoot at tt from 22% to 40%, so the cancellation stays at 2 pF. The range
 is recorded in Loop start-up over the resonator's C0.
 
+That was the circuit with the 80 kHz gate coupling (200 kOhm of rhigh and
+10 pF). After the coupling moved to 60 kOhm and 4 pF for the loop phase at
+fs, the same record shows both loops settling by 600 us from 0.7 to 1.5 pF
+at tt and slow, and at 0.5 pF only the 500 mV loop at slow misses (766 us).
+
 ## Start-up overshoot after the gate coupling moved
 
 With the driver's gate coupling at 60 kOhm and 4 pF (the note on the loop
