@@ -80,8 +80,9 @@ The table is the one that `doc/results_table.py` writes into
 `doc/results_table.md`. The schematic figures (sch) come from `signoff sim
 signoff/crovane.toml` of every bench with `--schematic`, every block a
 schematic. The extracted figures (ext) come from CI's `signoff run
-signoff/crovane.toml` on a clean clone, with the TIA, detector, servo and integrator simulated from
-their extracted layouts and the driver, bias and ladder as schematics. The
+signoff/crovane.toml` on a clean clone, with the TIA, detector, servo and
+integrator simulated from their extracted layouts and the driver, bias and
+ladder as schematics. The
 mismatch row is 30 fixed-seed samples at tt in both runs, but extraction
 renumbers the devices, so the two runs draw different samples. A row that
 states one corner has its figure only there.
@@ -89,7 +90,7 @@ states one corner has its figure only there.
 The model's own figures, from the model bench of the same CI run, sit beside
 the transistor loops that the bench runs at each corner:
 
-| Corner | Model, 150 mV (mV) | Loop, 150 mV (mV) | Model, 500 mV (mV) | Loop, 500 mV (mV) | amp_match_pct | Balance VCTRL, model / loop (V) | Pull at Q of 2,000, model (ppm) |
+| Corner | Model, 150 mV (mV) | Loop, 150 mV (mV) | Model, 500 mV (mV) | Loop, 500 mV (mV) | amp_match_pct | VCTRL at 150 mV, model / loop (V) | Pull at Q of 2,000, model (ppm) |
 |---|---|---|---|---|---|---|---|
 | tt | 153.4 | 152.9 | 506.2 | 506.7 | 0.38 | 1.185 / 1.186 | 9.3 |
 | slow | 153.9 | 153.0 | 511.2 | 508.7 | 0.61 | 1.089 / 1.090 | 47.7 |
@@ -115,16 +116,17 @@ driver's rppd load alone takes (VDD - 1.29 V) / 12 kOhm, so the IP draws
 
 The drawn core (TIA, detector, servo and integrator) covers 103,253 um2 in
 four cells: 9,890 um2 for the TIA, 15,593 for the detector, 41,688 for the
-servo and 36,082 for the integrator. The driver, bias and ladder are not
-drawn yet, and there is no top-level layout.
+servo and 36,082 for the integrator. The driver, bias and ladder are
+schematic blocks with no layout, and there is no top-level layout.
 
 ## Start-up and settling
 
 The loop starts from the supply ramp with VCTRL at its clamp near the
-triode's turn-on edge, so the TIA starts close to its largest gain. As the amplitude nears the setpoint the integrator brings VCTRL
-down to its balance and the triode takes over part of Rf. Both ranges settle
-within 10% of the setpoint and stay there by 233 to 430 us (extracted) after a 1 us ramp, and
-a 50 us ramp at the slow corner, which leaves no kick on DRIVE, still settles
+triode's turn-on edge, so the TIA starts close to its largest gain. As the
+amplitude nears the setpoint the integrator brings VCTRL down to its balance
+and the triode takes over part of Rf. Both ranges settle within 10% of the
+setpoint and stay there 233 to 430 us after a 1 us ramp (extracted), and a
+50 us ramp at the slow corner, which leaves no kick on DRIVE, still settles
 in 305 us on the 150 mV range and 410 us on the 500 mV range.
 
 ![Start-up](plots/startup.png)
@@ -139,7 +141,7 @@ fit at tt, extracted).
 
 ![Transimpedance](plots/transimpedance.png)
 
-The TIA's op-amp loop has its crossover near 6 MHz, and its phase margin is
+The TIA's op-amp loop crosses over between 3 and 8 MHz, and its phase margin is
 lowest with the triode part on. The plot shows the loop gain with everything
 in place (pads, C0 and its cancellation on SENSE, the driver on OUT).
 
@@ -163,8 +165,9 @@ extracted:
 | fast | +4.8 | 1.306 | 31.1 |
 
 The pull row of the specification (under 50 ppm at a Q of 2,000, model) is a
-stretch row. The model's pull scales as 1 / Q and grows with Rm, because the
-phase of the rest of the loop is set against Rm (see "Resonator range"). The
+stretch row, and it is met at every corner, with slow the closest at
+47.7 ppm. The model's pull scales as 1 / Q and changes with Rm (see
+"Resonator range"). The
 lead costs distortion on TIAOUT: HD2 and HD3 at 500 mV are about 3 and 7 dB
 worse than with the earlier 80 kHz coupling, and both stretch rows on them are
 missed.
@@ -193,8 +196,8 @@ of 15 to 120 kOhm (`doc/model_grid.md`, model fed by the extracted core):
 | 120 | 1.2 | 29.5% low | does not reach the setpoint |
 
 The loop starts everywhere on the grid, because the in-phase gain with the
-triode off stays above 1. Above about 60 kOhm Cint reaches its state limit
-before the triode is fully off, so the amplitude settles low. Settling grows
+triode off stays above 1. Above about 60 kOhm the loop would need VCTRL
+above Cint's state limit, so the amplitude settles low. Settling grows
 with Q, since the envelope's time constant is 2Q / w0 while the integrator is
 sized for a Q of 200: at 40 kOhm it takes 0.28 ms at a Q of 200, 1.7 ms at
 2,000 and 11 ms at 20,000 on the 150 mV range. The pull falls as 1 / Q and
@@ -262,14 +265,14 @@ starts from power-up with the integrator at its limits.
 
 ## Open figures
 
-These figures are below the specification's stretch rows or the design's own
-aims, and no binding row depends on them:
+These figures miss a stretch row of the specification or an aim of the
+design, and no binding row depends on them:
 
 - HD2 and HD3 on TIAOUT at 500 mV read -18 to -19 dBc and -33 dBc against
   -40 dBc (stretch rows). The gate coupling that holds the loop phase at fs
   costs about 3 and 7 dB of them (`doc/failures.md`).
 - The start-up overshoot is under the design's aim of 25% at every corner
-  except the 500 mV loop at slow, which overshoots by 28.3% (28.9% after the
+  except the 500 mV loop at slow, which overshoots by 28.3% (29.0% after the
   50 us ramp) in the CI run, extracted. The 150 mV loop reads 10 to 20%.
 
 ## Mismatch and layout
