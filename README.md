@@ -214,12 +214,12 @@ example `make results-table RUNS="sch=build/sch ext=build/signoff/crovane"`.
 
 `.ci/run` installs the Python packages into `build/venv`, runs `make layout`
 and `make test`, then `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending`. Two whole CI runs on a clean clone of the same
-circuit took 23.2 and 29.7 minutes (1,393 s and 1,779 s) on this 8-core
-machine, with the same figures. Those runs came before the model bench, which adds
-6 to 7 CPU-minutes a corner on the extracted core (3.5 minutes of wall time,
-its two transistor loops side by side). No whole CI run has been made with it
-yet.
+prints `signoff/pending`. A whole CI run on a clean clone, with the model
+bench in it, took 30.6 minutes (1,836 s) on this 8-core machine while two
+other single-thread simulations ran beside it for its first 10 minutes.
+The spec check of `signoff/crovane.toml` took most of it. Its runs add up to
+about 12,900 s of simulation, and the model bench adds 5.3 to 5.8 minutes
+of wall time a corner to it, its two transistor loops side by side.
 
 ## Layout of the repository
 
