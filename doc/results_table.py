@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas import MeasureError, runs  # noqa: E402
+from meas import MeasureError, read_text, runs  # noqa: E402
 
 COLUMNS = ("row", "where", "value", "unit")
 
@@ -53,12 +53,7 @@ def values_file(path):
 def read_values(path):
     """{(row, corner): (value, unit, where)} from a signoff values.csv."""
     path = values_file(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot be read as text ({type(error).__name__})") from None
+    text = read_text(path)
 
     lines = list(csv.reader(text.splitlines()))
     if not lines:
@@ -94,9 +89,7 @@ def read_config(path, seen=()):
     """Corners and [[spec]] rows of a signoff configuration and the files it includes."""
     path = Path(path)
     try:
-        config = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
+        config = tomllib.loads(read_text(path))
     except tomllib.TOMLDecodeError as error:
         raise MeasureError(f"{path}: not TOML ({error})") from None
     corners, specs = [], []

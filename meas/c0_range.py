@@ -4,7 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from meas import MeasureError, Parser
+from meas import MeasureError, Parser, run_lines
 from meas.printout import figure, read_runs
 
 COLUMNS = (("settle_us", "Settling (us)", "{:.0f}"), ("amp_err_pct", "Error (%)", "{:.2f}"),
@@ -123,13 +123,7 @@ def measure(argv):
 
 
 def main(argv=None):
-    try:
-        lines = measure(sys.argv[1:] if argv is None else argv)
-    except MeasureError as error:
-        print(f"meas.c0_range: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return run_lines("meas.c0_range", measure, argv)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import MeasureError
+from meas import MeasureError, read_text
 
 CORE = ("tia", "servo", "detector", "integrator")
 SAMPLE = re.compile(r"(\w+)_sample_(\d+)")
@@ -59,10 +59,7 @@ def describe(path):
 def figure_in(path, name):
     """One 'name = value' line of a bench's log."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
+    text = read_text(path)
     values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
     if len(values) != 1:
         raise MeasureError(f"{path}: {name} is printed {len(values)} times, once is needed")

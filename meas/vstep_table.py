@@ -2,7 +2,7 @@
 
 import sys
 
-from meas import MeasureError, Parser
+from meas import MeasureError, Parser, run_lines
 from meas.printout import figure, read_runs
 
 
@@ -35,13 +35,7 @@ def measure(argv):
 
 
 def main(argv=None):
-    try:
-        lines = measure(sys.argv[1:] if argv is None else argv)
-    except MeasureError as error:
-        print(f"meas.vstep_table: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return run_lines("meas.vstep_table", measure, argv)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import MeasureError
+from meas import MeasureError, read_text
 
 SAMPLES_PER_CYCLE = 256
 HYSTERESIS = 0.01
@@ -21,12 +21,7 @@ def _is_number(cell):
 def read(path, names):
     """Scale and named columns of a wrdata table; a doubled name is complex."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot be read as text ({type(error).__name__})") from None
+    text = read_text(path)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
