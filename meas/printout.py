@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from meas import MeasureError
+from meas import MeasureError, read_text
 
 FIGURE = re.compile(r"(\w+)=([^,\s]+)")
 
@@ -41,3 +41,27 @@ def figure(runs, key, name, parameter):
     if name not in runs[key]:
         raise MeasureError(f"{bench} at {corner} with {parameter}={value:g} printed no {name}")
     return runs[key][name]
+
+
+CASE = re.compile(r"(\w+) (\w+)((?: \w+=\S+)*): (.*)")
+
+
+def read_cases(path):
+    """Figures of each run in lines 'BENCH CORNER NAME=VALUE ...: name=value, ...', keyed by
+    (bench, corner, {NAME: VALUE}); lines of any other form are not runs."""
+    text = read_text(path)
+    runs = {}
+    for line in text.splitlines():
+        match = CASE.fullmatch(line.strip())
+        if not match:
+            continue
+        bench, corner, settings, body = match.groups()
+        try:
+            parameters = tuple(sorted((name, float(value)) for name, value in
+                                      (item.split("=", 1) for item in settings.split())))
+            runs[bench, corner, parameters] = {name: float(number) for name, number in FIGURE.findall(body)}
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line {line.strip()!r}") from None
+    if not runs:
+        raise MeasureError(f"{path}: no line of the form 'BENCH CORNER NAME=VALUE ...: name=value, ...'")
+    return runs
