@@ -21,7 +21,9 @@ loop: layout
 	head -1 build/loop.txt | sed 's/^[^:]*: //' | tr ',' '\n' | sed 's/^ *//' \
 	  | grep -E '^(amp_err_pct|fund_mv|settle_us|idd_ua)='
 
-# Magic draws each block from the kit's generators, then the resistor layers Magic leaves out are added
+# Magic draws each block from the kit's generators, then the resistor layers Magic leaves out are added.
+# The kit's deck passes n-wells of different nets 1.4 um apart when a channel joins them, so wells.py
+# fails any two separate wells under 1.8 um.
 LAYOUT_BLOCKS ?= tia servo detector integrator
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -32,6 +34,7 @@ layout: setup
 	for block in $(LAYOUT_BLOCKS); do \
 	  python3 layout/fix_gds.py build/layout/crovane_$$block.magic.gds build/layout/crovane_$$block.gds || exit 1; \
 	done
+	python3 layout/wells.py $(foreach block,$(LAYOUT_BLOCKS),build/layout/crovane_$(block).gds)
 
 test: setup
 	python3 -m pytest -q

@@ -154,6 +154,109 @@ proc via {x y from to {size 0.4}} {
     }
 }
 
+# Channels
+# A channel is a stack of Metal3 tracks, one a net, under or between device rows. Pins drop
+# to their net's track on Metal2, Metal4 spines join a net's tracks across channels, and
+# nothing is painted until wire_channels, once every pin is known. Tracks only reach as
+# far as their drops, spines and reach points.
+namespace eval channel {
+    variable tracks {}
+    variable drops {}
+    variable spines {}
+    variable reach {}
+}
+
+proc channel::reset {} {
+    foreach name {tracks drops spines reach} {
+        variable $name
+        set $name {}
+    }
+}
+
+# Tracks listed from the bottom up, the first 0.6 um above bottom; returns the top track's y
+proc channel::open {name nets bottom {pitch 0.9}} {
+    variable tracks
+    set y [expr {$bottom + 0.6}]
+    foreach net $nets {
+        dict set tracks $name $net [snap $y]
+        set y [expr {$y + $pitch}]
+    }
+    return [snap [expr {$y - $pitch}]]
+}
+
+proc channel::track {name net} {
+    variable tracks
+    if {![dict exists $tracks $name $net]} {
+        error "channel $name has no track for $net"
+    }
+    return [dict get $tracks $name $net]
+}
+
+proc channel::has {name net} {
+    variable tracks
+    return [dict exists $tracks $name $net]
+}
+
+# Metal2 from a pin at (x, y) to its net's track, width wide
+proc channel::drop {name net x y {width 0.2}} {
+    variable drops
+    lappend drops [list $name $net [snap $x] [snap $y] $width]
+}
+
+# Metal4 spine at x through the net's tracks in the channels named (every channel holding
+# the net when none are named); heights adds points that the block wires up itself
+proc channel::spine {net x {names {}} {heights {}}} {
+    variable spines
+    lappend spines [list $net [snap $x] $names $heights]
+}
+
+# A track carried on to x, for a connection drawn apart
+proc channel::extend {name net x} {
+    variable reach
+    dict lappend reach [list $name $net] [snap $x]
+}
+
+# Paints drops, spines and tracks. Returns a dict from each spine's net to its {x bottom top}.
+proc channel::wire {} {
+    variable tracks
+    variable drops
+    variable spines
+    variable reach
+
+    foreach drop $drops {
+        lassign $drop name net x y width
+        set yt [track $name $net]
+        run m2 $width $x $y $x $yt
+        via $x $yt 2 3 0.3
+        extend $name $net $x
+    }
+
+    set ends {}
+    foreach spine $spines {
+        lassign $spine net x names heights
+        if {$names eq {}} {
+            dict for {name nets} $tracks {
+                if {[dict exists $nets $net]} { lappend names $name }
+            }
+        }
+        set ys $heights
+        foreach name $names {
+            set yt [track $name $net]
+            lappend ys $yt
+            via $x $yt 3 4
+            extend $name $net $x
+        }
+        along $x $ys
+        dict set ends $net [list $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
+
+    dict for {key xs} $reach {
+        lassign $key name net
+        across [track $name $net] $xs
+    }
+    return $ends
+}
+
 # Port label on metal, in the block's top cell
 proc pin {name layer x y} {
     box values [snap $x] [snap $y] [snap $x] [snap $y]
