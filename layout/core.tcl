@@ -26,6 +26,15 @@ proc place {name device parameters x y} {
     return $outer
 }
 
+# Width and height a generator cell will take, from a copy placed and deleted again
+proc measure {device parameters} {
+    lassign [place measure_probe $device $parameters 0 0] x0 y0 x1 y1
+    select cell measure_probe
+    delete
+    select clear
+    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
+
 # Move an instance by (dx, dy)
 proc nudge {name dx dy} {
     global offset

@@ -1,27 +1,11 @@
 # Crovane detector layout
 
-namespace eval detector {
-    variable drops {}
-    variable tracks {}
-    variable spines {}
-    variable reach {}
-}
+namespace eval detector {}
 
-# Channel of Metal3 tracks below a row, listed nearest the row first, from its bottom edge up.
-# Returns the y where the row above it starts.
+# Channel of Metal3 tracks below a row at pitch 0.8, listed nearest the row first, from its
+# bottom edge up. Returns the y where the row above it starts.
 proc detector::channel {name nets bottom} {
-    variable tracks
-    set y [expr {$bottom + 0.6 + ([llength $nets] - 1) * 0.8}]
-    foreach net $nets {
-        dict set tracks $name $net [snap $y]
-        set y [expr {$y - 0.8}]
-    }
-    return [expr {$bottom + 1.3 + ([llength $nets] - 1) * 0.8}]
-}
-
-proc detector::track {name net} {
-    variable tracks
-    return [dict get $tracks $name $net]
+    return [expr {[channel::open $name [lreverse $nets] $bottom 0.8] + 0.7}]
 }
 
 # A one-finger MOS whose drain, gate and source drop on Metal2 into a channel.
@@ -29,17 +13,16 @@ proc detector::track {name net} {
 # A PMOS in its guard ring keeps the top gate contact too, because without it the
 # generator's pSD falls short of the gate's top end (pSD.i).
 proc detector::mos {name device parameters x y channel nets} {
-    variable drops
     set box [place $name $device [dict merge {nf 1 topc 0 botc 1 viagate 0} $parameters] $x $y]
     lassign $nets drain gate source
     lassign [terminal $name G] xg yg
     paint_box m1 [expr {$xg - 0.15}] [expr {$yg - 0.105}] [expr {$xg + 0.15}] [expr {$yg + 0.105}]
     paint_box m2 [expr {$xg - 0.15}] [expr {$yg - 0.145}] [expr {$xg + 0.15}] [expr {$yg + 0.145}]
     paint_box via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
-    lappend drops [list $channel $gate $xg $yg 0.3]
+    channel::drop $channel $gate $xg $yg 0.3
     foreach label {D S} net [list $drain $source] {
         lassign [terminal $name $label] xs ys
-        lappend drops [list $channel $net $xs $ys 0.2]
+        channel::drop $channel $net $xs $ys
     }
     return $box
 }
@@ -52,61 +35,13 @@ proc detector::well {name side} {
     paint_box m1 $ring [expr {$ys - 0.15}] $xs [expr {$ys + 0.15}]
 }
 
-# Metal4 spine at x joining a net's tracks in the channels listed
-proc detector::spine {net x channels} {
-    variable spines
-    lappend spines [list $net [snap $x] $channels]
-}
-
-# A track carried on to x, for a connection drawn apart
-proc detector::extend {channel net x} {
-    variable reach
-    dict lappend reach "$channel $net" [snap $x]
-}
-
-# Drops, tracks and spines, once every device is placed
-proc detector::wire {} {
-    variable drops
-    variable tracks
-    variable spines
-    variable reach
-
-    foreach drop $drops {
-        lassign $drop channel net x y width
-        set yt [track $channel $net]
-        run m2 $width $x $y $x $yt
-        via $x $yt 2 3
-        dict lappend reach "$channel $net" $x
-    }
-
-    foreach spine $spines {
-        lassign $spine net x channels
-        set ys {}
-        foreach channel $channels {
-            set yt [track $channel $net]
-            lappend ys $yt
-            via $x $yt 3 4
-            dict lappend reach "$channel $net" $x
-        }
-        along $x $ys
-    }
-
-    dict for {key xs} $reach {
-        lassign $key channel net
-        across [track $channel $net] $xs
-    }
-}
-
 proc draw_crovane_detector {} {
     set nmos sg13_hv_nmos
     set pmos sg13_hv_pmos
     set unit {w 4 l 16}
     set piece {w 10 l 10}
     set gap 1.0
-    set detector::drops {}
-    set detector::tracks {}
-    set detector::spines {}
-    set detector::reach {}
+    channel::reset
 
     # Sink rows: two rows of eleven 4/16 units on one column grid. The upper row has the
     # bleed at its centre, with four REPL units, four kx units and two diodes mirrored about
@@ -130,22 +65,18 @@ proc draw_crovane_detector {} {
     set xibias 1.5
     set x0 3.5
 
-    # Unit and clamp sink widths, from the generator
-    set wunit 16.68
-    set wclamp 80.68
-    set pitch [expr {$wunit + $gap}]
-    set xunits [expr {$x0 + $pitch + $wclamp + $gap}]
+    # Row 2, its channel and the tie below. The column grid is the unit's own width.
+    set ytie0 0
+    set y [detector::channel row2 {IBIAS kx REPL VG VSS} [expr {$ytie0 + 0.6}]]
+    lassign [detector::mos xds1 $nmos $unit $x0 $y row2 {VSS VSS VSS}] - - x
+    set pitch [expr {$x - $x0 + $gap}]
+    lassign [detector::mos xmcs $nmos {w 4 l 80} [expr {$x + $gap}] $y row2 {VG IBIAS VSS}] - - x
+    set xunits [expr {$x + $gap}]
     set xright [expr {$xunits + 12 * $pitch - $gap}]
-    set xcentre [expr {$xunits + 5 * $pitch + $wunit / 2.0}]
+    set xcentre [expr {$xunits + 5.5 * $pitch - $gap / 2.0}]
     set xkx [expr {$xcentre - 2.5}]
     set xhold [expr {$xcentre + 0.5}]
     set xrepl [expr {$xcentre + 2.5}]
-
-    # Row 2, its channel and the tie below
-    set ytie0 0
-    set y [detector::channel row2 {IBIAS kx REPL VG VSS} [expr {$ytie0 + 0.6}]]
-    detector::mos xds1 $nmos $unit $x0 $y row2 {VSS VSS VSS}
-    detector::mos xmcs $nmos {w 4 l 80} [expr {$x0 + $pitch}] $y row2 {VG IBIAS VSS}
     set x $xunits
     foreach name $lower {
         detector::mos $name $nmos $unit $x $y row2 [list [dict get $sink $name] IBIAS VSS]
@@ -163,18 +94,17 @@ proc draw_crovane_detector {} {
         detector::mos $name $nmos $unit $x $y row1 [list [dict get $sink $name] IBIAS VSS]
     }
     set top [lindex [detector::mos xds4 $nmos $unit [expr {$x + $pitch}] $y row1 {VSS VSS VSS}] 3]
-    set xswitch [expr {$x0 + $pitch + 20}]
-    set xvg [expr {$xswitch + 16}]
-    detector::mos xmsw $nmos {w 4 l 1} $xswitch $y row1 {REPL RANGE kx}
-    detector::mos xmcr $pmos {w 2 l 4 guard 1 topc 1} [expr {$xswitch + 5}] $y row1 {REPL VG VG}
-    detector::mos xmcl $pmos {w 2 l 4 guard 1 topc 1} [expr {$xswitch + 20}] $y row1 {VSS VG HOLD}
+    lassign [detector::mos xmsw $nmos {w 4 l 1} [expr {$x0 + $pitch + 20}] $y row1 {REPL RANGE kx}] - - x
+    lassign [detector::mos xmcr $pmos {w 2 l 4 guard 1 topc 1} [expr {$x + 3.3}] $y row1 {REPL VG VG}] - - x
+    set xvg [expr {$x + 4.0}]
+    detector::mos xmcl $pmos {w 2 l 4 guard 1 topc 1} [expr {$x + 8.0}] $y row1 {VSS VG HOLD}
     detector::well xmcr D
     detector::well xmcl S
 
     # Followers: xmf and xmr as two 10/10 pieces each, A B B A between dummies, centred over the bleed
     set ytie2 [expr {$top + 1.2}]
     set y [detector::channel follow {HOLD REPL VSS VDD VSET DRIVE} [expr {$ytie2 + 0.6}]]
-    set wpiece 10.68
+    set wpiece [lindex [measure $nmos [dict merge {nf 1 topc 0 botc 1 viagate 0} $piece]] 0]
     set xfirst [expr {$xcentre - 3 * $wpiece - 2.5 * $gap}]
     set x $xfirst
     foreach {name nets} {xdf1 {VSS VSS VSS} xmf1 {VDD DRIVE HOLD} xmr1 {VDD VSET REPL}
@@ -189,14 +119,15 @@ proc draw_crovane_detector {} {
     # Hold capacitor: four 18 um units in a row left of the followers, 1296 um2 as the
     # schematic's 36 um square. HOLD is the top plate (TopMetal1), so the VSS bottom
     # plate shields it from the substrate.
-    set yhold [detector::track follow HOLD]
-    set yvss [detector::track follow VSS]
-    set width [expr {4 * 19.2 + 3 * 0.6}]
-    set box [place xch cap_cmim {w 18 l 18 nx 4 ny 1} [expr {$xfirst - 4 - $width}] [expr {$yhold + 1.6}]]
-    lassign $box mx0 my0 mx1 my1
+    set yhold [channel::track follow HOLD]
+    set yvss [channel::track follow VSS]
+    lassign [place xch cap_cmim {w 18 l 18 nx 4 ny 1} 0 [expr {$yhold + 1.6}]] - - width
+    nudge xch [expr {$xfirst - 4 - $width}] 0
+    lassign [bounds xch] mx0 my0 mx1 my1
     lassign [terminal xch C1_0] c0 row
+    set step [expr {[lindex [terminal xch C1_1] 0] - $c0}]
     for {set k 0} {$k < 3} {incr k} {
-        set middle [expr {$c0 + ($k + 0.5) * 19.8}]
+        set middle [expr {$c0 + ($k + 0.5) * $step}]
         paint_box m5 [expr {$middle - 1}] [expr {$row - 1}] [expr {$middle + 1}] [expr {$row + 1}]
         paint_box m6 [expr {$middle - 2}] [expr {$row - 1}] [expr {$middle + 2}] [expr {$row + 1}]
     }
@@ -205,10 +136,10 @@ proc draw_crovane_detector {} {
     # into the plate, as the generator's tab between two rows does, and is as wide as the
     # via's pad: a run that stops short of the MIM, or a step in its width, leaves a
     # TopMetal1 notch.
-    set c3 [expr {$c0 + 3 * 19.8}]
+    set c3 [lindex [terminal xch C1_3] 0]
     run m6 2 $c3 [expr {$my0 + 1.8}] $c3 $yhold
     via $c3 $yhold 3 6
-    detector::extend follow HOLD $c3
+    channel::extend follow HOLD $c3
 
     # Bottom plate out of the left edge, down to the VSS track
     set xplate [expr {$mx0 - 1.5}]
@@ -227,30 +158,29 @@ proc draw_crovane_detector {} {
     via $xtie [expr {$ytie3 + 0.3}] 1 4
     along $xtie $yvss [expr {$ytie3 + 0.3}]
     via $xtie $yvss 3 4
-    detector::extend follow VSS $xtie
+    channel::extend follow VSS $xtie
 
     # Spines: the bank at the left, local ones over the bleed and the clamp
-    detector::spine VSS $xvss {row2 row1 follow}
-    along $xvss [expr {$ytie0 + 0.3}] $yvss
-    detector::spine IBIAS $xibias {row2 row1}
-    detector::spine kx $xkx {row2 row1}
-    detector::spine HOLD $xhold {row1 follow}
-    detector::spine REPL $xrepl {row2 row1 follow}
-    detector::spine VG $xvg {row2 row1}
+    channel::spine VSS $xvss {row2 row1 follow} [expr {$ytie0 + 0.3}]
+    channel::spine IBIAS $xibias {row2 row1}
+    channel::spine kx $xkx {row2 row1}
+    channel::spine HOLD $xhold {row1 follow}
+    channel::spine REPL $xrepl {row2 row1 follow}
+    channel::spine VG $xvg {row2 row1}
 
     set xrange [lindex [terminal xmsw G] 0]
-    detector::extend row1 RANGE [expr {$xrange - 2}]
-    detector::wire
+    channel::extend row1 RANGE [expr {$xrange - 2}]
+    channel::wire
 
     # Ports on the spines between tracks and on the tracks beside their vias; the two inner nets named
     pin VSS m4 $xvss [expr {$ytie2 - 0.6}]
     pin IBIAS m4 $xibias [expr {$ytie1 - 0.6}]
     pin HOLD m4 $xhold [expr {$ytie2 - 0.6}]
     pin REPL m4 $xrepl [expr {$ytie2 - 0.6}]
-    pin DRIVE m3 [expr {[lindex [terminal xmf1 G] 0] + 1}] [detector::track follow DRIVE]
-    pin VSET m3 [expr {[lindex [terminal xmr1 G] 0] + 1}] [detector::track follow VSET]
-    pin VDD m3 [expr {[lindex [terminal xmf1 D] 0] + 1}] [detector::track follow VDD]
-    pin RANGE m3 [expr {$xrange - 1}] [detector::track row1 RANGE]
+    pin DRIVE m3 [expr {[lindex [terminal xmf1 G] 0] + 1}] [channel::track follow DRIVE]
+    pin VSET m3 [expr {[lindex [terminal xmr1 G] 0] + 1}] [channel::track follow VSET]
+    pin VDD m3 [expr {[lindex [terminal xmf1 D] 0] + 1}] [channel::track follow VDD]
+    pin RANGE m3 [expr {$xrange - 1}] [channel::track row1 RANGE]
     foreach {net x} [list kx $xkx VG $xvg] {
         box values [snap $x] [snap [expr {$ytie1 - 0.6}]] [snap $x] [snap [expr {$ytie1 - 0.6}]]
         label $net c m4
