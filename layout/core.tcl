@@ -6,24 +6,30 @@ proc snap {value} {
 }
 
 # Placement
-# Every instance is moved so that its bounding box starts at (x, y); its
-# terminals are then found from the generator's own labels.
-proc place {name device parameters x y} {
-    global offset fingers
+# Every instance is moved so that its bounding box starts at (x, y), turned a quarter left
+# first if asked; its terminals are then found from the generator's own labels.
+proc place {name device parameters x y {turned 0}} {
+    global offset fingers turn
     set fingers($name) [expr {[dict exists $parameters nf] ? [dict get $parameters nf] : 1}]
+    set turn($name) $turned
     box values 0 0 0 0
     magic::gencell sg13g2::$device $name {*}$parameters
     set top [cellname list window]
     load [instance list celldef $name]
     select top cell
-    set inner [box values]
+    lassign [box values] ix0 iy0 ix1 iy1
     load $top
     select cell $name
+    if {$turned} { clockwise 270 }
     move to $x $y
-    set outer [box values]
-    set offset($name) [list [expr {[lindex $outer 0] - [lindex $inner 0]}] [expr {[lindex $outer 1] - [lindex $inner 1]}]]
+    lassign [box values] ox0 oy0 ox1 oy1
+    if {$turned} {
+        set offset($name) [list [expr {$ox0 + $iy1}] [expr {$oy0 - $ix0}]]
+    } else {
+        set offset($name) [list [expr {$ox0 - $ix0}] [expr {$oy0 - $iy0}]]
+    }
     select clear
-    return $outer
+    return [list $ox0 $oy0 $ox1 $oy1]
 }
 
 # Width and height a generator cell will take, from a copy placed and deleted again
@@ -48,7 +54,7 @@ proc nudge {name dx dy} {
 
 # Where a generator label lies, in the block's coordinates
 proc terminal {name label} {
-    global offset
+    global offset turn
     set top [cellname list window]
     load [instance list celldef $name]
     select top cell
@@ -56,7 +62,11 @@ proc terminal {name label} {
     set spot [box values]
     load $top
     lassign $offset($name) dx dy
-    return [list [snap [expr {[lindex $spot 0] + $dx}]] [snap [expr {[lindex $spot 1] + $dy}]]]
+    lassign $spot sx sy
+    if {$turn($name)} {
+        return [list [snap [expr {$dx - $sy}]] [snap [expr {$sx + $dy}]]]
+    }
+    return [list [snap [expr {$sx + $dx}]] [snap [expr {$sy + $dy}]]]
 }
 
 proc bounds {name} {

@@ -1,105 +1,77 @@
 # Crovane servo layout: kit devices in rows over Metal3 channels, Metal4 spines, MIM caps at the left
 
 namespace eval servo {
-    variable grid 0.005
-    variable pitch 0.9
-    variable drops {}
     variable current 0
-    variable tracky {}
+    variable count 0
+    variable first {}
     variable runs {}
 }
 
-proc servo::snap {value} {
-    variable grid
-    return [expr {round($value / $grid) * $grid}]
-}
-
-proc servo::rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Via n joins metal n and n+1; via5 is TopVia1
+# Via n joins metal n and n+1; via5 is TopVia1, drawn with pads no wider than the servo's
+# 1.64 um TopMetal1 runs
 proc servo::via {n x y} {
     if {$n == 5} {
-        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-        rect m5 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
-        rect m6 [expr {$x - 0.63}] [expr {$y - 0.63}] [expr {$x + 0.63}] [expr {$y + 0.63}]
+        paint_box via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        paint_box m5 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
+        paint_box m6 [expr {$x - 0.63}] [expr {$y - 0.63}] [expr {$x + 0.63}] [expr {$y + 0.63}]
         return
     }
-    rect m$n [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m[expr {$n + 1}] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    ::via $x $y $n [expr {$n + 1}] 0.3
 }
 
-# A kit device with its bounding box's lower left at x y, turned a quarter left if asked; returns the box
-proc servo::place {name device x y params {turned 0}} {
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
-    magic::gencell sg13g2::$device $name {*}$params
-    select cell $name
-    if {$turned} { clockwise 270 }
-    lassign [select bbox] x1 y1
-    set dx [snap [expr {$x - $x1}]]
-    set dy [snap [expr {$y - $y1}]]
-    if {$dx != 0} { move e ${dx}um }
-    if {$dy != 0} { move n ${dy}um }
-    set bbox [select bbox]
-    select clear
-    return $bbox
-}
-
-# A pin is dropped later onto its net's track in the channel under the current row. Every
-# row drops all its pins down into a channel of its own, so Metal2 drops never meet; a net
-# in more than one channel is joined by a Metal4 spine.
-proc servo::pin {net x y} {
-    variable drops
-    variable tracky
+# Tracks of a channel, listed top first, from its bottom edge up; returns its top edge.
+# Pins drop into the channel opened last.
+proc servo::channel {nets bottom} {
     variable current
-    set channel [lindex $tracky $current]
-    if {![dict exists $channel $net]} { error "the channel under $x $y has no track for $net" }
-    lappend drops [list $net [snap $x] [snap $y] [dict get $channel $net]]
+    variable count
+    set current $count
+    incr count
+    return [expr {[channel::open $current [lreverse $nets] $bottom] + 0.6}]
 }
 
-# MOS device with its gate contacts below the channel, no vias on the gates (they are
+# A pin dropped onto its net's track in the channel under the current row. Every row drops
+# all its pins into a channel of its own, so Metal2 drops never meet; a net in more than one
+# channel is joined by a Metal4 spine.
+proc servo::pin {net x y} {
+    variable current
+    variable first
+    if {![channel::has $current $net]} { error "the channel under $x $y has no track for $net" }
+    channel::drop $current $net $x $y 0.3
+    if {![dict exists $first $net]} {
+        dict set first $net [list $x [channel::track $current $net]]
+    }
+}
+
+# MOS device with its gate contacts below the channel and no vias on the gates (they are
 # added here, off the source and drain columns). nets: one per diffusion, left to right;
 # gates: one net (joined gates) or one per finger.
 proc servo::mos {name type x y w l nf nets gates} {
     set joined [expr {[llength $gates] == 1}]
     set params [list w $w l $l nf $nf conn_gates [expr {$joined && $nf > 1}] \
         topc 0 botc 1 guard 0 viagate 0]
-    set bbox [place $name sg13_hv_${type}mos $x $y $params]
-    lassign $bbox x1 y1
-
-    # the kit puts diffusion contact 0 at 0.15 um inside the box and the gate contact
-    # 0.22 um below the gate; a PMOS box also holds 0.62 um of its NWell
-    set well [expr {$type eq "p" ? 0.62 : 0.0}]
-    set x0 [expr {$x1 + 0.15 + $well}]
-    set yc [expr {$y1 + $w / 2.0 + ($type eq "p" ? 0.62 : 0.37)}]
+    set bbox [place $name sg13_hv_${type}mos $params $x $y]
+    set xs [strips $name]
+    set yc [lindex [terminal $name [expr {$nf > 1 ? "D0" : "D"}]] 1]
+    # The gate label is off the contact's centre line, which lies 0.22 um below the gate
     set yg [expr {$yc - $w / 2.0 - 0.22}]
-    set step [expr {$l + 0.38}]
+    set centres [lindex [gates $name] 0]
 
-    foreach net $nets {
-        pin $net $x0 $yc
-        set x0 [expr {$x0 + $step}]
+    foreach net $nets xd $xs {
+        pin $net $xd $yc
     }
-    set x0 [expr {$x1 + 0.15 + $well}]
     if {$joined} {
         # Metal1 from the first gate contact out past the drain column to a via
-        set xv [expr {$x0 - 0.6}]
-        rect m1 [expr {$xv - 0.15}] [expr {$yg - 0.08}] [expr {$x0 + $step / 2.0}] [expr {$yg + 0.08}]
+        set xv [expr {[lindex $xs 0] - 0.6}]
+        paint_box m1 [expr {$xv - 0.15}] [expr {$yg - 0.08}] [lindex $centres 0] [expr {$yg + 0.08}]
         via 1 $xv $yg
         pin [lindex $gates 0] $xv $yg
     } else {
-        set k 0
-        foreach net $gates {
-            set xg [expr {$x0 + ($k + 0.5) * $step}]
+        foreach net $gates xg $centres {
             # as the kit draws a gate via: narrow in Metal1 height, wide in Metal2
-            rect m1 [expr {$xg - 0.15}] [expr {$yg - 0.105}] [expr {$xg + 0.15}] [expr {$yg + 0.105}]
-            rect m2 [expr {$xg - 0.15}] [expr {$yg - 0.145}] [expr {$xg + 0.15}] [expr {$yg + 0.145}]
-            rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+            paint_box m1 [expr {$xg - 0.15}] [expr {$yg - 0.105}] [expr {$xg + 0.15}] [expr {$yg + 0.105}]
+            paint_box m2 [expr {$xg - 0.15}] [expr {$yg - 0.145}] [expr {$xg + 0.15}] [expr {$yg + 0.145}]
+            paint_box via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
             pin $net $xg $yg
-            incr k
         }
     }
     return $bbox
@@ -119,12 +91,14 @@ proc servo::row {x y items} {
     return [list $right $top]
 }
 
-# Width a row of items will take, from the kit's geometry as used in mos
+# Width a row of items will take, from the generator's own cells
 proc servo::width {items} {
     set total 0.0
     foreach item $items {
         lassign $item name type w l nf nets gates gap
-        set total [expr {$total + $nf * ($l + 0.38) + 0.3 + ($type eq "p" ? 1.24 : 0.0) + $gap}]
+        set params [list w $w l $l nf $nf conn_gates [expr {[llength $gates] == 1 && $nf > 1}] \
+            topc 0 botc 1 guard 0 viagate 0]
+        set total [expr {$total + [lindex [measure sg13_hv_${type}mos $params] 0] + $gap}]
     }
     return [expr {$total - $gap}]
 }
@@ -134,7 +108,7 @@ proc servo::ring {kind x1 y1 x2 y2} {
     if {$kind eq "n"} {
         set contact hvnsc
         set diffusion hvnsd
-        rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+        paint_box nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
         set net VDD
     } else {
         set contact hvpsc
@@ -142,66 +116,38 @@ proc servo::ring {kind x1 y1 x2 y2} {
         set net VSS
     }
     foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect $diffusion [expr {$a - 0.27}] [expr {$b - 0.27}] [expr {$c + 0.27}] [expr {$d + 0.27}]
-        rect $contact [expr {$a - 0.2}] [expr {$b - 0.2}] [expr {$c + 0.2}] [expr {$d + 0.2}]
-        rect m1 [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}]
+        paint_box $diffusion [expr {$a - 0.27}] [expr {$b - 0.27}] [expr {$c + 0.27}] [expr {$d + 0.27}]
+        paint_box $contact [expr {$a - 0.2}] [expr {$b - 0.2}] [expr {$c + 0.2}] [expr {$d + 0.2}]
+        paint_box m1 [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}]
     }
     via 1 $x1 $y1
     pin $net $x1 $y1
-}
-
-# Tracks of a channel, listed top first, from its bottom edge up; returns its top edge
-proc servo::channel {nets bottom} {
-    variable pitch
-    variable tracky
-    variable current
-    set current [llength $tracky]
-    set y [expr {$bottom + 0.6 + ([llength $nets] - 1) * $pitch}]
-    set channel {}
-    foreach net $nets {
-        dict set channel $net [snap $y]
-        set y [expr {$y - $pitch}]
-    }
-    lappend tracky $channel
-    return [expr {$bottom + 1.2 + ([llength $nets] - 1) * $pitch}]
 }
 
 # Resistor of nx equal segments joined in series on Metal1, both ends on the same side
 # (the bottom, or the right when turned a quarter left); taps names the junctions that
 # get a label (junction k follows segment k)
 proc servo::resistor {name device x y w l nx first last taps {turned 0}} {
-    set bbox [place $name $device $x $y [list w $w l $l nx $nx bar 0 guard 0 vias 0] $turned]
-    lassign $bbox x1 y1 x2 y2
-    set step [expr {$w + 0.48}]
-    set ends {}
-    for {set k 0} {$k < $nx} {incr k} {
-        if {$turned} {
-            set along [expr {$y1 + $w / 2.0 + $k * $step}]
-            lappend ends [list [expr {$x2 - 0.15}] $along [expr {$x1 + 0.15}] $along]
-        } else {
-            set along [expr {$x1 + $w / 2.0 + $k * $step}]
-            lappend ends [list $along [expr {$y1 + 0.15}] $along [expr {$y2 - 0.15}]]
-        }
-    }
+    set bbox [place $name $device [list w $w l $l nx $nx bar 0 guard 0 vias 0] $x $y $turned]
     for {set k 0} {$k < $nx - 1} {incr k} {
-        set side [expr {$k % 2 ? 0 : 2}]
-        lassign [lrange [lindex $ends $k] $side end] xa ya
-        lassign [lrange [lindex $ends [expr {$k + 1}]] $side end] xb yb
-        rect m1 [expr {$xa - 0.08}] [expr {$ya - 0.08}] [expr {$xb + 0.08}] [expr {$yb + 0.08}]
+        set side [expr {$k % 2 ? "R2" : "R1"}]
+        lassign [terminal $name ${side}_$k] xa ya
+        lassign [terminal $name ${side}_[expr {$k + 1}]] xb yb
+        paint_box m1 [expr {$xa - 0.08}] [expr {$ya - 0.08}] [expr {$xb + 0.08}] [expr {$yb + 0.08}]
         if {[dict exists $taps $k]} {
             label_at [dict get $taps $k] [expr {($xa + $xb) / 2.0}] [expr {($ya + $yb) / 2.0}] m1
         }
     }
 
     # when turned, both ends share a column, so the first is taken out sideways
-    lassign [lindex $ends 0] xa ya
+    lassign [terminal $name R2_0] xa ya
     if {$turned} {
-        rect m1 $xa [expr {$ya - 0.08}] [expr {$xa + 0.8}] [expr {$ya + 0.08}]
+        paint_box m1 $xa [expr {$ya - 0.08}] [expr {$xa + 0.8}] [expr {$ya + 0.08}]
         set xa [expr {$xa + 0.8}]
     }
     via 1 $xa $ya
     pin $first $xa $ya
-    lassign [lindex $ends end] xa ya
+    lassign [terminal $name R2_[expr {$nx - 1}]] xa ya
     via 1 $xa $ya
     pin $last $xa $ya
     return $bbox
@@ -212,40 +158,41 @@ proc servo::resistor {name device x y w l nx first last taps {turned 0}} {
 proc servo::mim {name x y side} {
     set n [expr {int(ceil($side / 30.0 - 1e-9))}]
     set unit [snap [expr {double($side) / $n}]]
-    set bbox [place $name cap_cmim $x $y [list w $unit l $unit nx $n ny $n]]
-    lassign $bbox x1 y1 x2 y2
-    set step [expr {$unit + 1.8}]
+    lassign [place $name cap_cmim [list w $unit l $unit nx $n ny $n] $x $y] x1 y1 x2 y2
+    lassign [terminal $name C1_0] xfirst yfirst
+    set xlast [lindex [terminal $name C1_[expr {$n - 1}]] 0]
+    set step [expr {($xlast - $xfirst) / ($n - 1)}]
     set plate [expr {($unit - 0.4) / 2.0}]
     for {set row 0} {$row < $n} {incr row} {
-        set yc [expr {$y1 + 0.3 + ($unit + 1.2) / 2.0 + $row * $step}]
+        set yc [expr {$yfirst + $row * $step}]
         for {set col 0} {$col < $n - 1} {incr col} {
-            set xc [expr {$x1 + ($unit + 1.2) / 2.0 + $col * $step}]
-            rect m5 $xc [expr {$yc - 0.5}] [expr {$xc + $step}] [expr {$yc + 0.5}]
-            rect m6 [expr {$xc + $plate}] [expr {$yc - 0.82}] [expr {$xc + $step - $plate}] [expr {$yc + 0.82}]
+            set xc [expr {$xfirst + $col * $step}]
+            paint_box m5 $xc [expr {$yc - 0.5}] [expr {$xc + $step}] [expr {$yc + 0.5}]
+            paint_box m6 [expr {$xc + $plate}] [expr {$yc - 0.82}] [expr {$xc + $step - $plate}] [expr {$yc + 0.82}]
         }
     }
-    return [list [expr {$y1 + 0.3 + ($unit + 1.2) / 2.0}] $x2 [expr {$x2 - ($unit + 1.2) / 2.0 + $plate}]]
+    return [list $yfirst $x2 [expr {$xlast + $plate}]]
 }
 
 # Plate terminals on the right of a MIM array, each taken down to Metal3 at its own height
 proc servo::mim_terminals {edge plate top ytop bottom ybottom} {
     variable runs
-    rect m5 [expr {$edge - 1.0}] [expr {$ybottom - 0.5}] [expr {$edge + 2.0}] [expr {$ybottom + 0.5}]
+    paint_box m5 [expr {$edge - 1.0}] [expr {$ybottom - 0.5}] [expr {$edge + 2.0}] [expr {$ybottom + 0.5}]
     via 4 [expr {$edge + 1.5}] $ybottom
     via 3 [expr {$edge + 1.5}] $ybottom
-    rect m4 [expr {$edge + 1.25}] [expr {$ybottom - 0.25}] [expr {$edge + 1.75}] [expr {$ybottom + 0.25}]
+    paint_box m4 [expr {$edge + 1.25}] [expr {$ybottom - 0.25}] [expr {$edge + 1.75}] [expr {$ybottom + 0.25}]
     lappend runs [list $bottom [snap [expr {$edge + 1.5}]] [snap $ybottom]]
 
-    rect m6 [expr {$plate - 1.0}] [expr {$ytop - 0.82}] [expr {$edge + 3.9}] [expr {$ytop + 0.82}]
+    paint_box m6 [expr {$plate - 1.0}] [expr {$ytop - 0.82}] [expr {$edge + 3.9}] [expr {$ytop + 0.82}]
     via 5 [expr {$edge + 3.0}] $ytop
     via 4 [expr {$edge + 3.0}] $ytop
     via 3 [expr {$edge + 3.0}] $ytop
-    rect m4 [expr {$edge + 2.75}] [expr {$ytop - 0.25}] [expr {$edge + 3.25}] [expr {$ytop + 0.25}]
+    paint_box m4 [expr {$edge + 2.75}] [expr {$ytop - 0.25}] [expr {$edge + 3.25}] [expr {$ytop + 0.25}]
     lappend runs [list $top [snap [expr {$edge + 3.0}]] [snap $ytop]]
 }
 
 proc servo::label_at {text x y layer} {
-    rect $layer [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    paint_box $layer [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
     label $text c $layer
     if {$text in {VDD VSS DRIVE VCM OUT IBIAS}} {
         select area label
@@ -254,53 +201,30 @@ proc servo::label_at {text x y layer} {
     }
 }
 
-# Drops, tracks, spines and cap runs, once every pin is known
+# Spines at the bank's columns through every channel and cap run of their net, then every
+# drop and track; bank nets are named at the top of their spine, the rest on a track
 proc servo::wire {bank} {
-    variable drops
-    variable tracky
     variable runs
-
-    set spans [dict create]
-    foreach drop $drops {
-        lassign $drop net x y yt
-        rect m2 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] $y
-        via 2 $x $yt
-        dict lappend spans "$net $yt" $x
-    }
-
-    # spines: bank nets at their bank column, local nets at the x given
+    variable first
     foreach {net x} $bank {
-        set ys {}
-        foreach channel $tracky {
-            if {[dict exists $channel $net]} {
-                set yt [dict get $channel $net]
-                lappend ys $yt
-                dict lappend spans "$net $yt" $x
-                via 3 $x $yt
-            }
-        }
+        set heights {}
         foreach run $runs {
             lassign $run rnet xr yr
             if {$rnet eq $net} {
-                rect m3 $xr [expr {$yr - 0.2}] $x [expr {$yr + 0.2}]
+                paint_box m3 $xr [expr {$yr - 0.2}] $x [expr {$yr + 0.2}]
                 via 3 $x $yr
-                lappend ys $yr
+                lappend heights $yr
             }
         }
-        set ys [lsort -real $ys]
-        rect m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
-        label_at $net $x [lindex $ys end] m4
+        channel::spine $net $x {} $heights
     }
-
-    dict for {key xs} $spans {
-        lassign $key net y
-        set xs [lsort -real $xs]
-        set left [expr {min([lindex $xs 0] - 0.25, [lindex $xs end] - 0.75)}]
-        set right [expr {max([lindex $xs end] + 0.25, [lindex $xs 0] + 0.75)}]
-        rect m3 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+    set spines [channel::wire]
+    foreach {net x} $bank {
+        label_at $net $x [lindex [dict get $spines $net] 2] m4
+    }
+    dict for {net spot} $first {
         if {![dict exists $bank $net]} {
-            label_at $net [lindex $xs 0] $y m3
-            dict set bank $net {}
+            label_at $net {*}$spot m3
         }
     }
 }
@@ -322,9 +246,10 @@ proc draw_crovane_servo {} {
     set degen_l 24.5; set degen_n 6      ;# xrs1-6
     set ccomp 115;    set cfilter 33;    set cpreset 38     ;# MIM sides
 
-    set servo::drops {}
-    set servo::tracky {}
+    channel::reset
+    set servo::count 0
     set servo::current 0
+    set servo::first {}
     set servo::runs {}
     set gap 1.2
 
@@ -332,7 +257,9 @@ proc draw_crovane_servo {} {
     # the contact resistance included. Its six units lie turned along the bottom.
     set top [servo::channel {VDD replica_drain VSS} 0]
     set ystrip [expr {$top + 1.4}]
-    set top [expr {$ystrip + $load_n * 1.48 - 0.48 + 1.4}]
+    set load [list w 1 l $load_l nx $load_n bar 0 guard 0 vias 0]
+    lassign [measure rppd $load] load_across load_along
+    set top [expr {$ystrip + $load_across + 1.4}]
 
     # resistor channel; the MIM terminals sit at heights of the resistor row above it
     set top [servo::channel {DRIVE VSS filtered replica_source} [expr {$top + 0.6}]]
@@ -360,7 +287,7 @@ proc draw_crovane_servo {} {
     set taps {}
     for {set k 1} {$k < $load_n} {incr k} { dict set taps [expr {$k - 1}] load$k }
     set servo::current 0
-    lassign [servo::resistor xrd rppd [expr {$x0 + 50.0 - $load_l - 0.86}] $ystrip 1 $load_l $load_n \
+    lassign [servo::resistor xrd rppd [expr {$x0 + 50.0 - $load_along}] $ystrip 1 $load_l $load_n \
         VDD replica_drain $taps 1] x1 y1 x2 y2
     servo::ring p [expr {$x1 - 1.4}] [expr {$y1 - 1.4}] [expr {$x2 + 1.4}] [expr {$y2 + 1.4}]
     set servo::current 1
@@ -429,11 +356,8 @@ proc draw_crovane_servo {} {
             {replica_drain VCM VCM replica_drain} $gap] \
         [list xdq2 n $pw $ppair_l 1 {VSS VSS} VSS $gap]]] right rowtop
     servo::ring p [expr {$x0 - 1.4}] $top [expr {$right + 1.4}] [expr {$rowtop + 1.4}]
-    select cell xm12
-    lassign [select bbox] pair_x1 - pair_x2
-    select cell xm56
-    lassign [select bbox] ppair_x1 - ppair_x2
-    select clear
+    lassign [bounds xm12] pair_x1 - pair_x2
+    lassign [bounds xm56] ppair_x1 - ppair_x2
     set y [expr {$rowtop + 2.0}]
 
     # PMOS mirrors centred over their pairs, ABBA with the gates joined
