@@ -127,10 +127,40 @@ proc strap {name indices} {
     paint_box m2 $x0 [expr {$top - 0.35}] $x1 [expr {$top + 0.145}]
 }
 
+# Fill exclusion
+# Magic paints an obstruction type over the metal it blocks, so the boxes are written
+# beside the GDS instead and fix_gds.py puts them on the kit's nofill layers.
+set nofill {}
+set shielding 0
+
+proc nofill {x0 y0 x1 y1 {margin 1.0}} {
+    global nofill
+    lappend nofill [list [snap [expr {min($x0, $x1) - $margin}]] [snap [expr {min($y0, $y1) - $margin}]] \
+        [snap [expr {max($x0, $x1) + $margin}]] [snap [expr {max($y0, $y1) + $margin}]]]
+}
+
+proc nofill_over {args} {
+    foreach name $args {
+        nofill {*}[bounds $name]
+    }
+}
+
+# Everything the script paints is kept free of fill, for a high-impedance route
+proc shielded {script} {
+    global shielding
+    incr shielding
+    set code [catch {uplevel 1 $script} result]
+    incr shielding -1
+    return -code $code $result
+}
+
 # Wiring
 proc paint_box {layer x0 y0 x1 y1} {
     box values [snap [expr {min($x0, $x1)}]] [snap [expr {min($y0, $y1)}]] [snap [expr {max($x0, $x1)}]] [snap [expr {max($y0, $y1)}]]
     paint $layer
+    if {$::shielding} {
+        nofill $x0 $y0 $x1 $y1
+    }
 }
 
 # A straight run from (x0, y0) to (x1, y1), horizontal or vertical, its ends squared off at the points
@@ -183,10 +213,11 @@ namespace eval channel {
     variable drops {}
     variable spines {}
     variable reach {}
+    variable quiet {}
 }
 
 proc channel::reset {} {
-    foreach name {tracks drops spines reach} {
+    foreach name {tracks drops spines reach quiet} {
         variable $name
         set $name {}
     }
@@ -235,16 +266,24 @@ proc channel::extend {name net x} {
     dict lappend reach [list $name $net] [snap $x]
 }
 
+# Nets whose drops, tracks and spines are kept free of fill
+proc channel::quiet {nets} {
+    variable quiet
+    lappend quiet {*}$nets
+}
+
 # Paints drops, spines and tracks. Returns a dict from each spine's net to its {x bottom top}.
 proc channel::wire {} {
     variable tracks
     variable drops
     variable spines
     variable reach
+    variable quiet
 
     foreach drop $drops {
         lassign $drop name net x y width
         set yt [track $name $net]
+        set ::shielding [expr {$net in $quiet}]
         run m2 $width $x $y $x $yt
         via $x $yt 2 3 0.3
         extend $name $net $x
@@ -258,6 +297,7 @@ proc channel::wire {} {
                 if {[dict exists $nets $net]} { lappend names $name }
             }
         }
+        set ::shielding [expr {$net in $quiet}]
         set ys $heights
         foreach name $names {
             set yt [track $name $net]
@@ -271,8 +311,10 @@ proc channel::wire {} {
 
     dict for {key xs} $reach {
         lassign $key name net
+        set ::shielding [expr {$net in $quiet}]
         across [track $name $net] $xs
     }
+    set ::shielding 0
     return $ends
 }
 
@@ -290,12 +332,16 @@ if {[catch {
     foreach block $env(CROVANE_BLOCKS) {
         source layout/$block.tcl
         load crovane_$block -force
+        set nofill {}
         draw_crovane_$block
         select top cell
         puts "crovane_$block: [box values]"
         cd build/layout
         writeall force
         gds write crovane_$block.magic.gds
+        set file [open crovane_$block.nofill w]
+        foreach area $nofill { puts $file $area }
+        close $file
         cd ../..
     }
 } problem]} {

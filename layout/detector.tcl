@@ -137,8 +137,10 @@ proc draw_crovane_detector {} {
     # via's pad: a run that stops short of the MIM, or a step in its width, leaves a
     # TopMetal1 notch.
     set c3 [lindex [terminal xch C1_3] 0]
-    run m6 2 $c3 [expr {$my0 + 1.8}] $c3 $yhold
-    via $c3 $yhold 3 6
+    shielded {
+        run m6 2 $c3 [expr {$my0 + 1.8}] $c3 $yhold
+        via $c3 $yhold 3 6
+    }
     channel::extend follow HOLD $c3
 
     # Bottom plate out of the left edge, down to the VSS track
@@ -167,6 +169,10 @@ proc draw_crovane_detector {} {
     channel::spine HOLD $xhold {row1 follow}
     channel::spine REPL $xrepl {row2 row1 follow}
     channel::spine VG $xvg {row2 row1}
+
+    # Fill kept off the sink rows, the followers, the hold capacitor and the HOLD and REPL routes
+    nofill_over xds1 xds2 xds3 xds4 {*}$lower {*}$upper xdf1 xmf1 xmr1 xmr2 xmf2 xdf2 xch
+    channel::quiet {HOLD REPL}
 
     set xrange [lindex [terminal xmsw G] 0]
     channel::extend row1 RANGE [expr {$xrange - 2}]

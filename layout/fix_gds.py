@@ -1,4 +1,5 @@
-"""Adds the resistor layers that Magic leaves out of its GDS: EXTBlock over rppd and rhigh, nSD over rhigh."""
+"""Adds the layers that Magic leaves out of its GDS: EXTBlock over rppd and rhigh, nSD over rhigh,
+and the fill exclusion that the layout script lists: fix_gds.py SOURCE TARGET [NOFILL]"""
 
 import sys
 
@@ -6,10 +7,12 @@ import klayout.db as db
 
 PSD, NSD, POLYRES, EXTBLOCK = (14, 0), (7, 0), (128, 0), (111, 0)
 
+# Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, each on its nofill datatype
+NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+DEVICE_LAYERS = [(1, 0), (5, 0), POLYRES]
 
-def main(source, target):
-    layout = db.Layout()
-    layout.read(source)
+
+def add_resistor_layers(layout):
     psd, nsd, polyres, extblock = (layout.layer(*pair) for pair in (PSD, NSD, POLYRES, EXTBLOCK))
     for cell in layout.each_cell():
         kind = cell.name.split("_")[0]
@@ -20,8 +23,38 @@ def main(source, target):
         cell.shapes(extblock).insert(block)
         if kind == "rhigh":
             cell.shapes(nsd).insert(block)
+
+
+def add_nofill(layout, path):
+    areas = db.Region()
+    with open(path) as handle:
+        for line in handle:
+            if line.strip():
+                x0, y0, x1, y1 = map(float, line.split())
+                areas.insert(db.DBox(x0, y0, x1, y1).to_itype(layout.dbu))
+    top = layout.top_cells()[0]
+    areas &= db.Region(top.bbox())
+
+    # Magic reads Activ.nofill and GatPoly.nofill as obstructions on the plane that holds
+    # diffusion, poly and the poly resistors, where they would cut the devices, so those two
+    # leave holes over every Activ, GatPoly and PolyRes shape. Fill can't go into the holes anyway.
+    devices = db.Region()
+    for pair in DEVICE_LAYERS:
+        devices += db.Region(top.begin_shapes_rec(layout.layer(*pair)))
+    front = areas - devices
+
+    for pair in NOFILL:
+        top.shapes(layout.layer(*pair)).insert(front if pair in ((1, 23), (5, 23)) else areas)
+
+
+def main(source, target, nofill=None):
+    layout = db.Layout()
+    layout.read(source)
+    add_resistor_layers(layout)
+    if nofill:
+        add_nofill(layout, nofill)
     layout.write(target)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])

@@ -255,10 +255,19 @@ proc draw_crovane_integrator {} {
     # Plates down to their spines
     set ybottom [lindex [bounds xcint] 1]
     set xe [dict get $bank EDGE]
-    run m5 1 $xe [expr {$ybottom + 1.0}] $xe [expr {$ybottom - 1.5}]
-    via $xe [expr {$ybottom - 1.5}] 4 5
-    run m6 1.64 $xz [expr {$ybottom + 0.1}] $xz [expr {$ybottom - 4.0}]
-    via $xz [expr {$ybottom - 4.0}] 4 6
+    shielded {
+        run m5 1 $xe [expr {$ybottom + 1.0}] $xe [expr {$ybottom - 1.5}]
+        via $xe [expr {$ybottom - 1.5}] 4 5
+        run m6 1.64 $xz [expr {$ybottom + 0.1}] $xz [expr {$ybottom - 4.0}]
+        via $xz [expr {$ybottom - 4.0}] 4 6
+    }
+
+    # Fill kept off every matched row, the replica, Cint and the rhigh strips, and off the
+    # routes of z, EDGE and OUT (VCTRL)
+    nofill_over xdm1 xm3a xm4a xdm2 xdm3 xm4b xm3b xdm4 \
+        xdb1 xmn2 xmb1 xmb2 xmn1 xmb3 xmzb xmb4 xmb5 xmn3 xdb2 \
+        xdp1 xm1a xm2a xm2b xm1b xdp2 xdq1 xmpd xmt xdq2 xme xcint xrd1 xrd2 xrz
+    channel::quiet {z EDGE OUT}
 
     # Spines, and the port tracks carried out to the left edge
     dict for {net x} $bank {

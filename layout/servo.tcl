@@ -271,7 +271,7 @@ proc draw_crovane_servo {} {
     set xcaps [expr {$edge + 8.0}]
     lassign [servo::mim xclp $xcaps $ylow $cfilter] yrow edge plate
     servo::mim_terminals $edge $plate filtered [expr {$yrow + 4}] VSS [expr {$yrow - 4}]
-    lassign [servo::mim xcp $xcaps [expr {$ylow + 40}] $cpreset] yrow edge2 plate
+    lassign [servo::mim xcp $xcaps [expr {[lindex [bounds xclp] 3] + 3.4}] $cpreset] yrow edge2 plate
     servo::mim_terminals $edge2 $plate preset [expr {$yrow + 4}] VSS [expr {$yrow - 4}]
 
     # spine bank, sensitive nets between quiet ones, then the rows
@@ -379,6 +379,11 @@ proc draw_crovane_servo {} {
     lassign [servo::row $x $ybase $items] right rowtop2
     set rowtop [expr {max($rowtop, $rowtop2)}]
     servo::ring n [expr {min($x0, $left) - 1.4}] [expr {$top + 1.0}] [expr {$right + 1.4}] [expr {$rowtop + 1.4}]
+
+    # Fill kept off the pairs, mirrors, bias rows, followers, resistors and capacitors
+    nofill_over xccomp xclp xcp xrd xrlp xrs xdb1 xmpt xmb xmrs xdb2 \
+        xdlow1 xmos_low xdlow2 xdhigh1 xmos_high xdhigh2 xmo xmrf xmr \
+        xdp1 xm12 xdp2 xdq1 xm56 xdq2 xdm1 xm34 xdm2 xdn1 xm78 xdn2
 
     # local spines over the devices they join, then every wire
     lappend bank mirror [expr {$pair_x1 + 5.0}] tail [expr {$pair_x2 - 5.0}] \

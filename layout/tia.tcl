@@ -8,7 +8,8 @@ proc draw_crovane_tia {} {
     set load {w 2 l 1 nf 1}
 
     # Feedback devices: the 50 kOhm bound as eight series segments, the triode in a VTIA well
-    set rf [place xrf rppd {w 0.5 l 12 nx 8 guard 0 bar 0} 0 3]
+    set segments 8
+    set rf [place xrf rppd [list w 0.5 l 12 nx $segments guard 0 bar 0] 0 3]
     set mf [place xmf $pmos {w 10 l 2 nf 2 guard 1} [expr {[lindex $rf 2] + 2.5}] 3]
 
     # Trunks between the feedback devices and the amplifier
@@ -27,14 +28,14 @@ proc draw_crovane_tia {} {
     set middle [expr {($left + $right) / 2.0}]
 
     # Input pair, A B B A between dummies
-    set x [expr {$middle - (6 * 1.68 + 5) / 2.0}]
+    set x [expr {$middle - (6 * [lindex [measure $nmos $pair] 0] + 5) / 2.0}]
     foreach name {xdi1 xm1a xm2a xm2b xm1b xdi2} {
         set b [place $name $nmos $pair $x 6.2]
         set x [expr {[lindex $b 2] + 1}]
     }
 
     # PMOS mirror, A B B A between dummies
-    set x [expr {$middle - (6 * 2.92 + 5 * 0.3) / 2.0}]
+    set x [expr {$middle - (6 * [lindex [measure $pmos $load] 0] + 5 * 0.3) / 2.0}]
     foreach name {xdp1 xm3a xm4a xm4b xm3b xdp2} {
         set b [place $name $pmos $load $x 22]
         set x [expr {[lindex $b 2] + 0.3}]
@@ -190,13 +191,13 @@ proc draw_crovane_tia {} {
     via $xring $vtia 1 3
 
     # Bound in series: links at alternate ends, IN and FB at the two free bottom ends
-    for {set k 0} {$k < 7} {incr k} {
+    for {set k 0} {$k < $segments - 1} {incr k} {
         set side [expr {$k % 2 ? "R2" : "R1"}]
         lassign [terminal xrf ${side}_$k] xa ya
         run m2 0.3 $xa $ya [lindex [terminal xrf ${side}_[expr {$k + 1}]] 0] $ya
     }
     lassign [terminal xrf R2_0] xrf0 yrf
-    set xrf7 [lindex [terminal xrf R2_7] 0]
+    set xrf7 [lindex [terminal xrf R2_[expr {$segments - 1}]] 0]
 
     # IN: triode drains, the bound, pair gates A
     set yin [expr {$triode + 3}]
@@ -224,59 +225,73 @@ proc draw_crovane_tia {} {
     via $xctrl $top(xmf) 3 4
 
     # Capacitors: Cf (four units) and Cc above the transistors, the two bootstrap caps above Cf.
-    # A unit's Metal5 plate is 0.6 um wider each way than its MIM, its TopMetal1 0.2 um narrower.
+    # A unit's Metal5 plate is 0.6 um wider each way than its MIM, its TopMetal1 0.2 um
+    # narrower; wide and narrow hold those half widths for each unit size.
+    array set mim {cf 22.35 cc 30 cg 26}
+    foreach name {cf cc cg} {
+        set wide($name) [expr {$mim($name) / 2.0 + 0.6}]
+        set narrow($name) [expr {$mim($name) / 2.0 - 0.2}]
+    }
     set ycap [expr {$welltop + 2.5}]
-    set cf [place xcf cap_cmim {w 22.35 l 22.35 nx 2 ny 2} 0 $ycap]
-    place xcc cap_cmim {w 30 l 30} [expr {[lindex $cf 2] + 3}] $ycap
+    set cf [place xcf cap_cmim [list w $mim(cf) l $mim(cf) nx 2 ny 2] 0 $ycap]
+    place xcc cap_cmim [list w $mim(cc) l $mim(cc)] [expr {[lindex $cf 2] + 3}] $ycap
     lassign [terminal xcf C1_0] c0 r0
     set c1 [lindex [terminal xcf C1_1] 0]
-    set r1 [expr {$r0 + 24.15}]
-    set cfbottom [expr {$r0 - 11.175 - 0.6}]
-    set cftop [expr {$r1 + 11.175 + 0.6}]
-    set cg1 [place xcg1 cap_cmim {w 26 l 26} 0 [expr {$cftop + 5}]]
-    place xcg2 cap_cmim {w 26 l 26} [expr {[lindex $cg1 2] + 3}] [expr {$cftop + 5}]
+    set r1 [expr {$r0 + $c1 - $c0}]
+    set cfbottom [expr {$r0 - $wide(cf)}]
+    set cftop [expr {$r1 + $wide(cf)}]
+    set cg1 [place xcg1 cap_cmim [list w $mim(cg) l $mim(cg)] 0 [expr {$cftop + 5}]]
+    place xcg2 cap_cmim [list w $mim(cg) l $mim(cg)] [expr {[lindex $cg1 2] + 3}] [expr {$cftop + 5}]
     lassign [terminal xcg1 C1] g1 gy
     set g2 [lindex [terminal xcg2 C1] 0]
     set ccy [lindex [terminal xcc C1] 1]
 
     # Cf units joined across the columns
     foreach y [list $r0 $r1] {
-        paint_box m5 [expr {$c0 + 11.5}] [expr {$y - 1}] [expr {$c1 - 11.5}] [expr {$y + 1}]
-        paint_box m6 [expr {$c0 + 10.5}] [expr {$y - 1}] [expr {$c1 - 10.5}] [expr {$y + 1}]
+        paint_box m5 [expr {$c0 + $wide(cf) - 0.275}] [expr {$y - 1}] [expr {$c1 - $wide(cf) + 0.275}] [expr {$y + 1}]
+        paint_box m6 [expr {$c0 + $narrow(cf) - 0.475}] [expr {$y - 1}] [expr {$c1 - $narrow(cf) + 0.475}] [expr {$y + 1}]
     }
 
     # Cf down to the trunks: top plate to IN, bottom plate to FB
     set ytap [expr {$cfbottom - 1.5}]
-    run m6 2 $xin [expr {$r0 - 10.5}] $xin $ytap
+    run m6 2 $xin [expr {$r0 - $narrow(cf) + 0.475}] $xin $ytap
     via $xin $ytap 4 6
     run m5 1 $xfb [expr {$cfbottom + 0.3}] $xfb [expr {$ytap - 0.5}]
     via $xfb $ytap 4 5
     along $xin $yin $ytap
     along $xfb $yrf $ytap
+    nofill $xrf0 $yin $xin $ytap 0.5
 
     # Cg1's bottom plate onto Cf's top plate (IN), Cg2's onto Cf's bottom plate (FB)
     set yjoin [expr {$cftop + 2.5}]
     set xjoin [expr {$c0 - 6}]
-    run m6 2 $xjoin [expr {$r1 + 10.5}] $xjoin $yjoin
+    run m6 2 $xjoin [expr {$r1 + $narrow(cf) - 0.475}] $xjoin $yjoin
     run m5 1 $xjoin [expr {$yjoin - 0.5}] $xjoin [expr {$cftop + 5.3}]
+    nofill $xjoin $cftop $xjoin [expr {$cftop + 5.3}]
     via $xjoin $yjoin 5 6
     run m5 2 [expr {$c1 + 4}] [expr {$cftop - 0.3}] [expr {$c1 + 4}] [expr {$cftop + 5.3}]
 
     # Bootstrap top plates joined (VCTRL), then down the left edge to the triode's gates
-    paint_box m6 [expr {$g1 + 12.3}] [expr {$gy - 1}] [expr {$g2 - 12.3}] [expr {$gy + 1}]
-    run m6 2 [expr {$g1 - 12.3}] $gy $xctrl $gy
+    paint_box m6 [expr {$g1 + $narrow(cg) - 0.5}] [expr {$gy - 1}] [expr {$g2 - $narrow(cg) + 0.5}] [expr {$gy + 1}]
+    run m6 2 [expr {$g1 - $narrow(cg) + 0.5}] $gy $xctrl $gy
     via $xctrl $gy 4 6
     along $xctrl $top(xmf) $gy
+    nofill $xctrl $top(xmf) $xctrl $gy
+    nofill $xctrl $gy [expr {$g1 - $narrow(cg) + 0.5}] $gy
 
     # Cc: bottom plate to OUT, top plate to the Miller resistor's nc end
-    set ytap [expr {$ccy - 15.6 - 1.5}]
-    run m5 1 $xout [expr {$ccy - 15.3}] $xout [expr {$ytap - 0.5}]
+    set ytap [expr {$ccy - $wide(cc) - 1.5}]
+    run m5 1 $xout [expr {$ccy - $wide(cc) + 0.3}] $xout [expr {$ytap - 0.5}]
     via $xout $ytap 4 5
-    run m6 2 $xrc [expr {$ccy - 14.5}] $xrc $ytap
+    run m6 2 $xrc [expr {$ccy - $narrow(cc) + 0.3}] $xrc $ytap
     via $xrc $ytap 4 6
     along $xout $outrow(xm7) $ytap
     via $xrc $nc 2 4
     along $xrc $nc $ytap
+
+    # Fill kept off the matched rows, the bound, the Miller resistor and the capacitors
+    nofill_over xrf xmf xdm1 xm5a xm0 xm5b xdm2 xdi1 xm1a xm2a xm2b xm1b xdi2 \
+        xdp1 xm3a xm4a xm4b xm3b xdp2 xrc xcf xcc xcg1 xcg2
 
     # Ports
     pin VSS m4 $xvss 9
