@@ -33,9 +33,9 @@ layout: setup
 	CROVANE_BLOCKS="$(LAYOUT_BLOCKS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1
 	for block in $(LAYOUT_BLOCKS); do \
 	  python3 layout/fix_gds.py build/layout/crovane_$$block.magic.gds build/layout/crovane_$$block.gds \
-	    build/layout/crovane_$$block.nofill || exit 1; \
+	    build/layout/crovane_$$block.nofill build/layout/crovane_$$block.chip.gds || exit 1; \
 	done
-	python3 layout/wells.py $(foreach block,$(LAYOUT_BLOCKS),build/layout/crovane_$(block).gds)
+	python3 layout/wells.py $(foreach block,$(LAYOUT_BLOCKS),build/layout/crovane_$(block).chip.gds)
 
 test: setup
 	python3 -m pytest -q

@@ -1,5 +1,5 @@
-"""Adds the layers that Magic leaves out of its GDS: EXTBlock over rppd and rhigh, nSD over rhigh,
-and the fill exclusion that the layout script lists: fix_gds.py SOURCE TARGET [NOFILL]"""
+"""Adds the layers that Magic leaves out of its GDS (EXTBlock over rppd and rhigh, nSD over rhigh),
+and writes a chip view with the listed fill exclusion as well: fix_gds.py SOURCE TARGET [NOFILL CHIP]"""
 
 import sys
 
@@ -47,14 +47,18 @@ def add_nofill(layout, path):
         top.shapes(layout.layer(*pair)).insert(front if pair in ((1, 23), (5, 23)) else areas)
 
 
-def main(source, target, nofill=None):
+def main(source, target, nofill=None, chip=None):
     layout = db.Layout()
     layout.read(source)
     add_resistor_layers(layout)
-    if nofill:
-        add_nofill(layout, nofill)
     layout.write(target)
+
+    # Magic's extraction loses half the wiring capacitance where nofill layers lie, so the
+    # view that signoff extracts stays without them
+    if nofill and chip:
+        add_nofill(layout, nofill)
+        layout.write(chip)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:4])
+    main(*sys.argv[1:5])
