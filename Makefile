@@ -22,8 +22,8 @@ loop: layout
 	  | grep -E '^(amp_err_pct|fund_mv|settle_us|idd_ua)='
 
 # Magic draws each block from the kit's generators, then the resistor layers Magic leaves out are added.
-# The kit's deck passes n-wells of different nets 1.4 um apart when a channel joins them, so wells.py
-# fails any two separate wells under 1.8 um.
+# Each block gets a chip view with its fill exclusion too. The kit's deck passes n-wells of different
+# nets 1.4 um apart when a channel joins them, so wells.py traces the nets itself.
 LAYOUT_BLOCKS ?= tia servo detector integrator
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
