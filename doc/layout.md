@@ -3,18 +3,35 @@
 The four core blocks (TIA, detector, servo and integrator) are drawn in Magic
 from the kit's own device generators. `make layout` runs `layout/core.tcl`,
 which sources `layout/<block>.tcl` for each block in `LAYOUT_BLOCKS`, calls its
-`draw_crovane_<block>` and writes `build/layout/crovane_<block>.magic.gds`.
-`layout/fix_gds.py` then adds the EXTBlock layer that Magic leaves off the
-rppd and rhigh resistors, and rhigh's nSD. `layout/png.py` makes the pictures
-in this folder. The driver, bias and ladder are still schematics, and no top
-level is drawn.
+`draw_crovane_<block>` and writes `build/layout/crovane_<block>.magic.gds`
+with a list of fill exclusion boxes beside it. `layout/fix_gds.py` then adds
+the EXTBlock layer that Magic leaves off the rppd and rhigh resistors, and
+rhigh's nSD, and writes two views of each block: `crovane_<block>.gds`, which
+every configuration reads, and `crovane_<block>.chip.gds`, which also carries
+the fill exclusion. Last, `layout/wells.py` checks the well spacing of the
+chip views and fails `make layout` on a violation. `layout/png.py` makes the
+pictures in this folder. The driver, bias and ladder are still schematics, and
+no top level is drawn.
 
-`core.tcl` holds a few helpers that place a generator cell with its bounding
-box at a given point, find its terminals from the generator's labels, and
-paint straight metal runs and vias. The servo's script keeps its own small
-set of the same kind in a namespace. There is no router. Every block is its
-own cell with its ports labelled on metal, and the benches that probe an
-internal node (the integrator's z and EDGE) find it under its schematic name.
+`core.tcl` holds the helpers that every block uses. `place` puts a generator
+cell with its bounding box at a given point (turned a quarter left if asked),
+`terminal` finds a terminal from the generator's labels, `measure` gives the
+size a cell will take before it is placed, and `run`, `across`, `along` and
+`via` paint straight metal. Widths, pitches and plate positions are read from
+the placed cells, so a new w, l or MIM side moves the drawing with it instead
+of leaving wires where the old cell ended.
+
+The detector, servo and integrator wire through one channel helper
+(`channel::` in `core.tcl`). A channel is a stack of Metal3 tracks, one a net,
+between two rows of devices. Each pin drops on Metal2 to its net's track, and
+Metal4 spines join a net's tracks across channels. Nothing is painted until
+`channel::wire`, once every pin is known, so a track reaches only as far as its
+drops, spines and extensions. For example, the integrator's input pair drops
+its gates with `channel::drop 4 INP x y` before channel 4 is even opened, and
+`channel::extend 4 INP 0.5` carries the track out to the port at the left edge.
+There is no router beyond this. Every block is its own cell with its ports
+labelled on metal, and the benches that probe an internal node (the
+integrator's z and EDGE) find it under its schematic name.
 
 Every configuration in `signoff/` reads the GDS, so `make layout` must run
 before `signoff`. `signoff/crovane.toml` simulates the four blocks from their
@@ -25,13 +42,72 @@ that block alone.
 | Block | Area (um2) | Extracted wiring | Own row | Picture |
 |---|---|---|---|---|
 | crovane_tia | 9,890 | 220 fF | op-amp phase margin, TIA alone | layout_tia.png |
-| crovane_detector | 15,593 | 496 fF | HOLD less REPL at the setpoint | layout_detector.png |
-| crovane_servo | 41,688 | 1,111 fF | preset loop phase margin | layout_servo.png |
-| crovane_integrator | 36,082 | 1,317 fF | unity-gain frequency gm / 2 pi Cint | layout_integrator.png |
+| crovane_detector | 15,593 | 495 fF | HOLD less REPL at the setpoint | layout_detector.png |
+| crovane_servo | 41,717 | 1,112 fF | preset loop phase margin | layout_servo.png |
+| crovane_integrator | 37,084 | 1,324 fF | unity-gain frequency gm / 2 pi Cint | layout_integrator.png |
 
 Areas and wiring (the sum of the capacitors in the extracted netlist) are
-from each block's own `signoff run` in CI. The figures of the
-rows are in the README.
+from each block's own `signoff run`. The figures of the rows are in the README.
+
+## Well spacing
+
+The kit's KLayout deck checks NW.b1 (1.8 um of p-well between n-wells of
+different nets) by net, but it joins source and drain through the channel.
+Two wells whose devices meet through a channel then read as one net, and the
+deck passes them at 1.4 um. The integrator's odd-body PMOS were first drawn
+that way.
+
+`layout/wells.py` stands in for the rule. It traces the net of every well
+through its n-taps, contacts, metals and vias, with the diffusion cut at every
+gate and the poly cut at every resistor marker, so neither a channel nor a
+resistor body joins two nets. Two wells of different nets closer than 1.8 um
+fail `make layout`, and each pair is printed with the gap, both wells and
+their nets. On the earlier integrator it printed, among others:
+
+```
+crovane_integrator: n-wells 1.400 um apart at (28.86,64.63;30.26,69.001), (16.2,64.63;28.86,72.47) on VTIA and (30.26,64.63;35.78,67.87) on EDGE
+```
+
+A well with no tie counts as a net of its own, and a GDS that is missing or
+can't be read fails. `--any` fails close wells of the same net as well. The
+check covers only the spacing between separate NWell (31/0) shapes. It does
+not see nets joined outside the block, so two wells that only the top level
+joins are judged as different nets, which errs on the strict side. The other
+well rules, same-net spacing included, are left to the kit's deck.
+
+In the other three blocks, the TIA's VTIA well, the detector's two clamp wells
+(on REPL and HOLD) and the servo's VDD well all stand at least 1.8 um from any
+well of another net.
+
+## Fill exclusion
+
+Fill is kept off the matched devices, the resistor and MIM arrays and the
+high-impedance routes: HOLD and REPL in the detector, z, EDGE and OUT (VCTRL)
+in the integrator, and IN and VCTRL in the TIA. In the servo every matched row,
+resistor and capacitor is covered. The scripts list the boxes (`nofill_over`
+for instances, `shielded` or `channel::quiet` for routes, each 1 um past the
+shape), and `fix_gds.py` puts their union, clipped to the block, on every
+nofill layer of the kit: Activ (1/23), GatPoly (5/23), Metal1 to Metal5 (8/23,
+10/23, 30/23, 50/23, 67/23), TopMetal1 (126/23) and TopMetal2 (134/23).
+
+| Block | Metal1.nofill (um2) | Share of the block |
+|---|---|---|
+| crovane_tia | 6,541 | 66% |
+| crovane_detector | 6,368 | 41% |
+| crovane_servo | 25,621 | 61% |
+| crovane_integrator | 23,385 | 63% |
+
+The fill exclusion is in the chip views only. With the nofill layers in the
+GDS that signoff extracts, Magic lost about half the wiring capacitance (the
+TIA read 107 fF instead of 220 fF, and VCTRL 0.6 fF to ground instead of
+12.2 fF), because it reads them as obstructions that shield the metal from the
+substrate. The chip views pass the kit's DRC, run through a copy of each
+block's configuration that points at the chip view.
+
+Note that Magic reads Activ.nofill and GatPoly.nofill as obstructions on the
+plane that holds diffusion, poly and the poly resistors, where they would cut
+the devices. These two layers therefore leave holes over every Activ, GatPoly
+and PolyRes shape, where fill can't go anyway.
 
 ## TIA
 
@@ -118,8 +194,16 @@ The input pair is xm1a xm2a xm2b xm1b (4 um each) between dummies, and the
 mirror is a 2 x 2 common centroid (xm3a xm4a over xm4b xm3b) with dummies.
 The bias row is a dummy, xmn2, xmb1, xmb2, xmn1, xmb3, xmzb, xmb4, xmb5, xmn3
 and a dummy, then xmcb, and the tail mirror is a dummy, xmpd, xmt and a
-dummy. The five PMOS whose body is not VDD (xme, xmcd, xmzd, xmcl and xmzc)
-each sit in an NWell of their own with a tie strip under it.
+dummy.
+
+The five PMOS whose body is not VDD (xme, xmcd, xmzd, xmcl and xmzc) sit in
+one row, each in an NWell of its own. The wells stand 3.4 um apart with a
+substrate tie between every two, because their bodies are on VTIA, EDGE, OUT
+and z. xme is drawn as the triode xmf that it copies, two 10 um fingers in a
+guard ring in the same orientation, and its source and ring go to VTIA. Its
+strips leave on Metal3 across the fingers, since a Metal2 drop along a strip
+would pass the gate pads closer than 0.21 um. The other four have a tie strip
+under them.
 
 Cint is 16 units of 25 um, exactly 10,000 um2, with its top plate on z and
 the bottom plate, which shields it from the substrate, on EDGE. The rhigh
