@@ -173,17 +173,18 @@ proc draw_crovane_integrator {} {
     integrator::ties [dict create p [expr {$nright + 1.0}] n [expr {$pright + 0.3}]]
 
     # Devices with a body of their own, each in a well of its own: the EDGE replica on VTIA,
-    # the clamp and limit diodes on EDGE, the clamp on OUT and the limit on z. Wells of
-    # different nets stand 3.4 um apart with a substrate tie between, because the kit's deck
-    # reads these wells as one net through the channels and would pass them at 1.4 um.
-    # xme is drawn as the triode it copies, two 10 um fingers in a guard ring.
+    # the clamp and limit diodes on EDGE, the clamp on OUT and the limit on z. The wells
+    # stand 3.4 um apart with a substrate tie between, since the kit's deck reads them as
+    # one net through the channels and misses NW.b1.
     set small {w 0.4 l 2 nf 1}
     set space 3.4
     set y [integrator::channel 5 $top {pd RANGE} {EDGE VTIA clamp_gate limit_gate OUT z VSS}]
     set y [expr {$y + 2.2}]
     set x [expr {$left + 1.0}]
-    # Its strips leave on Metal3 across the fingers, because a Metal2 drop along a strip
-    # passes the gate pads under the 0.21 um spacing.
+
+    # xme as the triode it copies, two 10 um fingers in a guard ring. Its strips leave on
+    # Metal3 across the fingers, because a Metal2 drop along a strip passes the gate pads
+    # under the 0.21 um spacing.
     lassign [place xme $pmos {w 10 l 2 nf 2 guard 1} $x [expr {$y - 1.3}]] x0 - x1
     lassign [strips xme] xdrain xsource xother
     lassign [gates xme] centres ygate ybottom
@@ -203,6 +204,8 @@ proc draw_crovane_integrator {} {
     via $xring $ysource 1 3
     via $xvtia $ysource 2 3 0.3
     channel::drop 5 VTIA $xvtia $ysource
+
+    # The four small devices, then a substrate tie between every two wells
     set wells [list [bounds xme]]
     set x [expr {[lindex $wells 0 2] + $space + 0.8}]
     lassign [integrator::row 5 $x $y [list \
