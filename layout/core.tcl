@@ -6,24 +6,39 @@ proc snap {value} {
 }
 
 # Placement
-# Every instance is moved so that its bounding box starts at (x, y); its
-# terminals are then found from the generator's own labels.
-proc place {name device parameters x y} {
-    global offset fingers
+# Every instance is moved so that its bounding box starts at (x, y), turned a quarter left
+# first if asked; its terminals are then found from the generator's own labels.
+proc place {name device parameters x y {turned 0}} {
+    global offset fingers turn
     set fingers($name) [expr {[dict exists $parameters nf] ? [dict get $parameters nf] : 1}]
+    set turn($name) $turned
     box values 0 0 0 0
     magic::gencell sg13g2::$device $name {*}$parameters
     set top [cellname list window]
     load [instance list celldef $name]
     select top cell
-    set inner [box values]
+    lassign [box values] ix0 iy0 ix1 iy1
     load $top
     select cell $name
+    if {$turned} { clockwise 270 }
     move to $x $y
-    set outer [box values]
-    set offset($name) [list [expr {[lindex $outer 0] - [lindex $inner 0]}] [expr {[lindex $outer 1] - [lindex $inner 1]}]]
+    lassign [box values] ox0 oy0 ox1 oy1
+    if {$turned} {
+        set offset($name) [list [expr {$ox0 + $iy1}] [expr {$oy0 - $ix0}]]
+    } else {
+        set offset($name) [list [expr {$ox0 - $ix0}] [expr {$oy0 - $iy0}]]
+    }
     select clear
-    return $outer
+    return [list $ox0 $oy0 $ox1 $oy1]
+}
+
+# Width and height a generator cell will take, from a copy placed and deleted again
+proc measure {device parameters} {
+    lassign [place measure_probe $device $parameters 0 0] x0 y0 x1 y1
+    select cell measure_probe
+    delete
+    select clear
+    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
 # Move an instance by (dx, dy)
@@ -39,7 +54,7 @@ proc nudge {name dx dy} {
 
 # Where a generator label lies, in the block's coordinates
 proc terminal {name label} {
-    global offset
+    global offset turn
     set top [cellname list window]
     load [instance list celldef $name]
     select top cell
@@ -47,7 +62,11 @@ proc terminal {name label} {
     set spot [box values]
     load $top
     lassign $offset($name) dx dy
-    return [list [snap [expr {[lindex $spot 0] + $dx}]] [snap [expr {[lindex $spot 1] + $dy}]]]
+    lassign $spot sx sy
+    if {$turn($name)} {
+        return [list [snap [expr {$dx - $sy}]] [snap [expr {$sx + $dy}]]]
+    }
+    return [list [snap [expr {$sx + $dx}]] [snap [expr {$sy + $dy}]]]
 }
 
 proc bounds {name} {
@@ -108,10 +127,40 @@ proc strap {name indices} {
     paint_box m2 $x0 [expr {$top - 0.35}] $x1 [expr {$top + 0.145}]
 }
 
+# Fill exclusion
+# Magic paints an obstruction type over the metal it blocks, so the boxes are written
+# beside the GDS instead and fix_gds.py puts them on the kit's nofill layers.
+set nofill {}
+set shielding 0
+
+proc nofill {x0 y0 x1 y1 {margin 1.0}} {
+    global nofill
+    lappend nofill [list [snap [expr {min($x0, $x1) - $margin}]] [snap [expr {min($y0, $y1) - $margin}]] \
+        [snap [expr {max($x0, $x1) + $margin}]] [snap [expr {max($y0, $y1) + $margin}]]]
+}
+
+proc nofill_over {args} {
+    foreach name $args {
+        nofill {*}[bounds $name]
+    }
+}
+
+# Everything the script paints is kept free of fill, for a high-impedance route
+proc shielded {script} {
+    global shielding
+    incr shielding
+    set code [catch {uplevel 1 $script} result]
+    incr shielding -1
+    return -code $code $result
+}
+
 # Wiring
 proc paint_box {layer x0 y0 x1 y1} {
     box values [snap [expr {min($x0, $x1)}]] [snap [expr {min($y0, $y1)}]] [snap [expr {max($x0, $x1)}]] [snap [expr {max($y0, $y1)}]]
     paint $layer
+    if {$::shielding} {
+        nofill $x0 $y0 $x1 $y1
+    }
 }
 
 # A straight run from (x0, y0) to (x1, y1), horizontal or vertical, its ends squared off at the points
@@ -154,6 +203,121 @@ proc via {x y from to {size 0.4}} {
     }
 }
 
+# Channels
+# A channel is a stack of Metal3 tracks, one a net, under or between device rows. Pins drop
+# to their net's track on Metal2, Metal4 spines join a net's tracks across channels, and
+# nothing is painted until wire_channels, once every pin is known. Tracks only reach as
+# far as their drops, spines and reach points.
+namespace eval channel {
+    variable tracks {}
+    variable drops {}
+    variable spines {}
+    variable reach {}
+    variable quiet {}
+}
+
+proc channel::reset {} {
+    foreach name {tracks drops spines reach quiet} {
+        variable $name
+        set $name {}
+    }
+}
+
+# Tracks listed from the bottom up, the first 0.6 um above bottom; returns the top track's y
+proc channel::open {name nets bottom {pitch 0.9}} {
+    variable tracks
+    set y [expr {$bottom + 0.6}]
+    foreach net $nets {
+        dict set tracks $name $net [snap $y]
+        set y [expr {$y + $pitch}]
+    }
+    return [snap [expr {$y - $pitch}]]
+}
+
+proc channel::track {name net} {
+    variable tracks
+    if {![dict exists $tracks $name $net]} {
+        error "channel $name has no track for $net"
+    }
+    return [dict get $tracks $name $net]
+}
+
+proc channel::has {name net} {
+    variable tracks
+    return [dict exists $tracks $name $net]
+}
+
+# Metal2 from a pin at (x, y) to its net's track, width wide
+proc channel::drop {name net x y {width 0.2}} {
+    variable drops
+    lappend drops [list $name $net [snap $x] [snap $y] $width]
+}
+
+# Metal4 spine at x through the net's tracks in the channels named (every channel holding
+# the net when none are named); heights adds points that the block wires up itself
+proc channel::spine {net x {names {}} {heights {}}} {
+    variable spines
+    lappend spines [list $net [snap $x] $names $heights]
+}
+
+# A track carried on to x, for a connection drawn apart
+proc channel::extend {name net x} {
+    variable reach
+    dict lappend reach [list $name $net] [snap $x]
+}
+
+# Nets whose drops, tracks and spines are kept free of fill
+proc channel::quiet {nets} {
+    variable quiet
+    lappend quiet {*}$nets
+}
+
+# Paints drops, spines and tracks. Returns a dict from each spine's net to its {x bottom top}.
+proc channel::wire {} {
+    variable tracks
+    variable drops
+    variable spines
+    variable reach
+    variable quiet
+
+    foreach drop $drops {
+        lassign $drop name net x y width
+        set yt [track $name $net]
+        set ::shielding [expr {$net in $quiet}]
+        run m2 $width $x $y $x $yt
+        via $x $yt 2 3 0.3
+        extend $name $net $x
+    }
+
+    set ends {}
+    foreach spine $spines {
+        lassign $spine net x names heights
+        if {$names eq {}} {
+            dict for {name nets} $tracks {
+                if {[dict exists $nets $net]} { lappend names $name }
+            }
+        }
+        set ::shielding [expr {$net in $quiet}]
+        set ys $heights
+        foreach name $names {
+            set yt [track $name $net]
+            lappend ys $yt
+            via $x $yt 3 4
+            extend $name $net $x
+        }
+        along $x $ys
+        dict set ends $net [list $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
+
+    dict for {key xs} $reach {
+        lassign $key name net
+        set ::shielding [expr {$net in $quiet}]
+        across [track $name $net] $xs
+    }
+    set ::shielding 0
+    return $ends
+}
+
 # Port label on metal, in the block's top cell
 proc pin {name layer x y} {
     box values [snap $x] [snap $y] [snap $x] [snap $y]
@@ -168,12 +332,16 @@ if {[catch {
     foreach block $env(CROVANE_BLOCKS) {
         source layout/$block.tcl
         load crovane_$block -force
+        set nofill {}
         draw_crovane_$block
         select top cell
         puts "crovane_$block: [box values]"
         cd build/layout
         writeall force
         gds write crovane_$block.magic.gds
+        set file [open crovane_$block.nofill w]
+        foreach area $nofill { puts $file $area }
+        close $file
         cd ../..
     }
 } problem]} {
