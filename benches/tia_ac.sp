@@ -6,7 +6,11 @@ rrange range 0 1k
 xladder vdd 0 ref range vtia vcm vset crovane_ladder
 xbias vdd 0 ib_tia ib_servo ib_det ib_int crovane_bias
 rdet ib_det 0 5meg
-rint ib_int 0 5meg
+
+* The integrator is here only for EDGE, its diode copy of the triode, so the
+* sweep can be set from the triode's own turn-on edge at each corner.
+vhold hold 0 0.6
+xint vdd 0 hold hold intout vtia range ib_int crovane_integrator
 
 * VCTRL from a bench source through the integrator's own source resistance
 vctl ctlsrc 0 1.0
@@ -26,16 +30,40 @@ cdet drive 0 0.1p
 
 .control
 set num_threads=1
-let zt = vector(14)
+
+* VCTRL points, a few low ones and then relative to EDGE
+op
+let edge_op = v(xint.edge)
+set opplot = $curplot
+setplot const
+let edge = {$opplot}.edge_op
+print edge
 let vc = vector(14)
+let vc[0] = 0.15
+let vc[1] = 0.3
+let vc[2] = 0.5
+let vc[3] = edge - 0.6
+let vc[4] = edge - 0.5
+let vc[5] = edge - 0.4
+let vc[6] = edge - 0.3
+let vc[7] = edge - 0.25
+let vc[8] = edge - 0.2
+let vc[9] = edge - 0.15
+let vc[10] = edge - 0.1
+let vc[11] = edge - 0.05
+let vc[12] = edge
+let vc[13] = edge + 0.1
+let zt = vector(14)
 let k = 0
-foreach v 0.15 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95 1.05 1.15 1.25 1.35 1.40
-  alter vctl dc = $v
+while k < 14
+  let level = vc[k]
+  alter vctl dc = $&level
   ac lin 3 0.99meg 1.01meg
   let zmag = mag(v(tiaout))
   meas ac ztk find zmag at=1meg
-  let zt[k] = ztk
-  let vc[k] = $v
+  set acplot = $curplot
+  setplot const
+  let zt[k] = {$acplot}.ztk
   let k = k + 1
 end
 let zt_max_kohm = vecmax(zt)/1000

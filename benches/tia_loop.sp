@@ -8,7 +8,11 @@ rrange range 0 1k
 xladder vdd 0 ref range vtia vcm vset crovane_ladder
 xbias vdd 0 ib_tia ib_servo ib_det ib_int crovane_bias
 rdet ib_det 0 5meg
-rint ib_int 0 5meg
+
+* The integrator is here only for EDGE, its diode copy of the triode, so the
+* sweep can be set from the triode's own turn-on edge at each corner.
+vhold hold 0 0.6
+xint vdd 0 hold hold intout vtia range ib_int crovane_integrator
 
 * VCTRL from a bench source through the integrator's own source resistance
 vctl ctlsrc 0 1.0
@@ -40,9 +44,33 @@ cdet drive 0 0.1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach v 0.15 0.50 0.80 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40
-  alter vctl dc = $v
-  let tag = floor($v*1000+0.5)
+
+* VCTRL points, a few low ones and then relative to EDGE
+op
+let edge_op = v(xint.edge)
+set opplot = $curplot
+setplot const
+let edge = {$opplot}.edge_op
+print edge
+let points = vector(13)
+let points[0] = 0.15
+let points[1] = 0.5
+let points[2] = edge - 0.6
+let points[3] = edge - 0.5
+let points[4] = edge - 0.4
+let points[5] = edge - 0.3
+let points[6] = edge - 0.25
+let points[7] = edge - 0.2
+let points[8] = edge - 0.15
+let points[9] = edge - 0.1
+let points[10] = edge - 0.05
+let points[11] = edge
+let points[12] = edge + 0.1
+let index = 0
+while index < length(points)
+  let vc = points[index]
+  alter vctl dc = $&vc
+  let tag = floor(vc*1000+0.5)
 
   * op-amp loop, with everything in place
   alter vinj ac = 1
@@ -90,6 +118,8 @@ foreach v 0.15 0.50 0.80 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40
   wrdata tia_loop_{$&tag}.dat tloop
   setplot $oplot
   wrdata tia_osc_{$&tag}.dat tosc
+  setplot const
+  let index = index + 1
 end
 .endc
 .end
