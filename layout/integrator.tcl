@@ -77,7 +77,20 @@ proc integrator::well {index net name} {
     return $box
 }
 
-# Metal1 widened outward on both strips of a 0.4 um device, for the Metal1 area
+# Substrate tie under a group of NMOS that stands in a row of wells, its via at the left end
+# dropped to channel index
+proc integrator::base {index first last} {
+    set x0 [lindex [bounds $first] 0]
+    set x1 [lindex [bounds $last] 2]
+    set top [expr {[lindex [bounds $first] 1] - 0.3}]
+    tie p [expr {$x0 - 0.1}] [expr {$top - 0.6}] [expr {$x1 + 0.1}] $top
+    set x [expr {$x0 + 0.2}]
+    set y [expr {$top - 0.3}]
+    via $x $y 1 2 0.3
+    channel::drop $index VSS $x $y
+}
+
+# Metal1 widened outward on both strips of a 0.4 or 0.5 um device, for the Metal1 area
 proc integrator::widen {name} {
     lassign [strips $name] xd xs
     set y [lindex [terminal $name D] 1]
@@ -110,7 +123,7 @@ proc draw_crovane_integrator {} {
     # Spine bank, one Metal4 column a net; z sits under Cint's first column
     set bank {}
     set x 1.0
-    foreach net {VSS VDD IBIAS pd d1 OUT s1 s2 tail clamp_gate limit_gate EDGE z} {
+    foreach net {VSS VDD IBIAS pd d1 OUT s1 s2 tail INP INN RANGE VTIA FAST ARM clamp_gate limit_gate EDGE z} {
         dict set bank $net $x
         set x [expr {$x + 1.0}]
     }
@@ -121,8 +134,106 @@ proc draw_crovane_integrator {} {
     set mirror {w 4 l 40 nf 1}
     set pair {w 4 l 20 nf 1}
 
+    # Fast path comparator, in four rows under the mirror. Its nets that stay below the mirror
+    # share the bank's columns of nets that start above it.
+    set lower {}
+    foreach {net above} {da clamp_gate db limit_gate SET EDGE VALID tail DISARM s1} {
+        dict set lower $net [dict get $bank $above]
+    }
+
+    # Trickle, DISARM pull-up and the latch's inverter PMOS
+    set y [integrator::channel -4 0 {} {VDD da DISARM ARM} n]
+    set wellbottom [expr {$y - 2.4}]
+    lassign [integrator::row -4 $left $y [list \
+        [list xmtra $pmos {w 0.5 l 80 nf 1} 0.6 da VDD pd] \
+        [list xmpu $pmos {w 1 l 40 nf 1} 0.6 DISARM VDD pd] \
+        [list xmip $pmos {w 0.5 l 4 nf 1} 0.3 ARM VDD DISARM]]] right4 top
+    foreach name {xmtra xmip} {
+        integrator::widen $name
+    }
+
+    # Comparator pair as halves in one common-centroid row, A B C D D C B A between dummies,
+    # then the tail. xmfc is the 10% wider REPL side device.
+    set y [integrator::channel -3 $top {pd DISARM} {VDD ftail da db FAST SET VTIA VALID VSS} n]
+    set half {w 2 l 10 nf 1}
+    set wide {w 2.2 l 10 nf 1}
+    lassign [integrator::row -3 $left $y [list \
+        [list xdf1 $pmos $half 0.3 VDD VDD ""] \
+        [list xmfa1 $pmos $half 0.3 da ftail INP] \
+        [list xmfb1 $pmos $half 0.3 db ftail INN] \
+        [list xmfc1 $pmos $wide 0.3 FAST ftail INP] \
+        [list xmfd1 $pmos $half 0.3 SET ftail INN] \
+        [list xmfd2 $pmos $half 0.3 SET ftail INN] \
+        [list xmfc2 $pmos $wide 0.3 FAST ftail INP] \
+        [list xmfb2 $pmos $half 0.3 db ftail INN] \
+        [list xmfa2 $pmos $half 0.3 da ftail INP] \
+        [list xdf2 $pmos $half 0.6 VDD VDD ""] \
+        [list xmft $pmos $half 0 ftail VDD pd]]] - top
+    set fright [expr {max([lindex [bounds xmft] 2], [lindex [bounds xmip] 2])}]
+    paint_box nwell [expr {$left - 2.0}] $wellbottom [expr {$fright + 1.3}] $top
+
+    # REPL valid PMOS in a VTIA well of its own, a substrate tie between it and the VDD well
+    set space 3.4
+    set x [expr {$fright + 1.3 + $space + 0.8}]
+    lassign [integrator::row -3 $x $y [list [list xmv $pmos {w 1 l 10 nf 1} 0 VALID VTIA INP]]] - vtop
+    set vwell [integrator::well -3 VTIA xmv]
+    set top [expr {max($top, $vtop)}]
+    set middle [expr {$fright + 1.3 + $space / 2.0}]
+    tie p [expr {$middle - 0.3}] [lindex $vwell 1] [expr {$middle + 0.3}] [lindex $vwell 3]
+    via $middle [expr {[lindex $vwell 1] + 0.3}] 1 2 0.3
+    channel::drop -3 VSS $middle [expr {[lindex $vwell 1] + 0.3}]
+
+    # HOLD side diode and FAST sinks interleaved, each group centred, then the range switch
+    set y [integrator::channel -2 $top {INP INN pd} {VSS db FAST kfx} p]
+    set items [list [list xdk1 $nmos $unit 1 VSS VSS ""]]
+    foreach {name drain} {xmkf1 FAST xmdb1 db xmkf2 FAST xmkf6 kfx xmdb2 db xmkf3 FAST \
+        xmdb3 db xmkf7 kfx xmkf4 FAST xmdb4 db xmkf5 FAST} {
+        lappend items [list $name $nmos $unit 1 $drain VSS db]
+    }
+    lappend items [list xdk2 $nmos $unit 1 VSS VSS ""]
+    lappend items [list xmkfs $nmos {w 2 l 1 nf 1} 1 FAST kfx RANGE]
+    lassign [integrator::row -2 $left $y $items] - top
+
+    # REPL side diode among its SET sinks, the valid sink and the arming latch. The schematic's
+    # xms1 to xms3 are drawn as xml1 to xml3, because the degeneration switches hold those names.
+    set y [integrator::channel -1 $top {db RANGE} {VSS da SET VALID DISARM sn1 sn2 ARM FAST} p]
+    set short {w 1 l 4 nf 1}
+    lassign [integrator::row -1 $left $y [list \
+        [list xdd1 $nmos $short 1 VSS VSS ""] \
+        [list xmks1 $nmos $short 1 SET VSS da] \
+        [list xmda1 $nmos $short 1 da VSS da] \
+        [list xmks2 $nmos $short 1 SET VSS da] \
+        [list xmda2 $nmos $short 1 da VSS da] \
+        [list xmks3 $nmos $short 1 SET VSS da] \
+        [list xdd2 $nmos $short 2 VSS VSS ""] \
+        [list xmvs $nmos {w 1 l 20 nf 1} 2 VALID VSS IBIAS] \
+        [list xml1 $nmos {w 1 l 2 nf 1} 1 DISARM sn1 SET] \
+        [list xml2 $nmos {w 1 l 2 nf 1} 1 sn1 sn2 VALID] \
+        [list xml3 $nmos {w 2 l 20 nf 1} 2 sn2 VSS IBIAS] \
+        [list xmin $nmos {w 2 l 1 nf 1} 1 ARM VSS DISARM] \
+        [list xmfbk $nmos {w 1 l 2 nf 1} 2 DISARM VSS ARM] \
+        [list xmfz $nmos {w 0.5 l 60 nf 1} 0 FAST VSS IBIAS]]] - top
+    integrator::widen xmfz
+    set kright [expr {max([lindex [bounds xmfz] 2], [lindex [bounds xmkfs] 2])}]
+    integrator::ties [dict create p [expr {$kright + 1.0}] n [expr {$fright + 0.3}]]
+    set integrator::ties {}
+
+    # DISARM's 10 um MIM right of the trickle row, top plate on DISARM and bottom plate on VDD.
+    # A unit's Metal5 plate is 0.6 um wider each way than its MIM, its TopMetal1 0.2 um narrower.
+    place xcd cap_cmim {w 10 l 10} [expr {$right4 + 3.0}] 5.5
+    lassign [terminal xcd C1] xc yc
+    set ytap [expr {$yc - 5.6 - 1.5}]
+    set xplus [expr {$xc - 2.5}]
+    set xminus [expr {$xc + 2.5}]
+    run m6 2 $xplus [expr {$yc - 4.8 + 0.3}] $xplus $ytap
+    via $xplus $ytap 4 6
+    run m5 1 $xminus [expr {$yc - 5.6 + 0.3}] $xminus [expr {$ytap - 0.5}]
+    via $xminus $ytap 4 5
+    channel::spine DISARM $xplus {-4} $ytap
+    channel::spine VDD $xminus {-4} $ytap
+
     # Mirror xm3/xm4, two rows of A B and B A between dummies
-    set y [integrator::channel 0 0 {} {VSS d1 OUT} p]
+    set y [integrator::channel 0 $top {da SET VALID IBIAS DISARM ARM} {VSS d1 OUT} p]
     lassign [integrator::row 0 $left $y [list \
         [list xdm1 $nmos $mirror 1 VSS VSS ""] \
         [list xm3a $nmos $mirror 1 d1 VSS d1] \
@@ -177,8 +288,8 @@ proc draw_crovane_integrator {} {
     # stand 3.4 um apart with a substrate tie between, since the kit's deck reads them as
     # one net through the channels and misses NW.b1.
     set small {w 0.4 l 2 nf 1}
-    set space 3.4
-    set y [integrator::channel 5 $top {pd RANGE} {EDGE VTIA clamp_gate limit_gate OUT z VSS}]
+    set fine {w 0.5 l 2 nf 1}
+    set y [integrator::channel 5 $top {pd RANGE} {EDGE VTIA clamp_gate limit_gate OUT z VSS FAST fo1}]
     set y [expr {$y + 2.2}]
     set x [expr {$left + 1.0}]
 
@@ -205,14 +316,26 @@ proc draw_crovane_integrator {} {
     via $xvtia $ysource 2 3 0.3
     channel::drop 5 VTIA $xvtia $ysource
 
-    # The four small devices, then a substrate tie between every two wells
+    # The four small devices, then a substrate tie between every two wells. The fast mirror
+    # onto z follows in the same row to keep z's track short: xmfo is 16 fingers of xmfdi's
+    # 0.5 um, split in two about it between dummies, over a substrate tie of its own.
     set wells [list [bounds xme]]
     set x [expr {[lindex $wells 0 2] + $space + 0.8}]
     lassign [integrator::row 5 $x $y [list \
         [list xmcd $pmos $small [expr {$space + 1.6}] clamp_gate EDGE clamp_gate] \
         [list xmzd $pmos $small [expr {$space + 1.6}] limit_gate EDGE limit_gate] \
         [list xmcl $pmos $small [expr {$space + 1.6}] VSS OUT clamp_gate] \
-        [list xmzc $pmos {w 1.3 l 2 nf 1} 0 VSS z limit_gate]]] - top
+        [list xmzc $pmos {w 1.3 l 2 nf 1} [expr {$space + 0.8}] VSS z limit_gate] \
+        [list xdz1 $nmos $fine 0.6 VSS VSS ""] \
+        [list xmfoa $nmos {w 0.5 l 2 nf 8} 0.6 z fo1 FAST] \
+        [list xmfdi $nmos $fine 0.6 FAST VSS FAST] \
+        [list xmfob $nmos {w 0.5 l 2 nf 8} 0.6 z fo1 FAST] \
+        [list xdz2 $nmos $fine 1.0 VSS VSS ""] \
+        [list xmfs $nmos {w 2 l 1 nf 1} 0 fo1 VSS ARM]]] - top
+    integrator::base 5 xdz1 xmfs
+    foreach name {xdz1 xmfdi xdz2} {
+        integrator::widen $name
+    }
     foreach {name net} {xmcd EDGE xmzd EDGE xmcl OUT xmzc z} {
         lappend wells [integrator::well 5 $net $name]
     }
@@ -231,7 +354,7 @@ proc draw_crovane_integrator {} {
     # Cint, 16 units of 25 um, placed with its first column over the z spine. The top plate
     # takes z, the high-impedance node, so the bottom plate on EDGE (a diode node) shields
     # it from the substrate.
-    set y [integrator::channel 6 $top {EDGE clamp_gate limit_gate} {tail s1 s2 OUT z}]
+    set y [integrator::channel 6 $top {EDGE clamp_gate limit_gate FAST ARM} {tail s1 s2 OUT z}]
     set ycap [expr {$y + 5.0}]
     set xz [dict get $bank z]
     place xcint cap_cmim {w 25 l 25 nx 4 ny 4} $xz $ycap
@@ -265,11 +388,14 @@ proc draw_crovane_integrator {} {
         via $xz [expr {$ybottom - 4.0}] 4 6
     }
 
-    # Fill kept off every matched row, the replica, Cint and the rhigh strips, and off the
+    # Fill kept off every matched row, the replica, both MIMs and the rhigh strips, and off the
     # routes of z, EDGE and OUT (VCTRL)
     nofill_over xdm1 xm3a xm4a xdm2 xdm3 xm4b xm3b xdm4 \
         xdb1 xmn2 xmb1 xmb2 xmn1 xmb3 xmzb xmb4 xmb5 xmn3 xdb2 \
-        xdp1 xm1a xm2a xm2b xm1b xdp2 xdq1 xmpd xmt xdq2 xme xcint xrd1 xrd2 xrz
+        xdp1 xm1a xm2a xm2b xm1b xdp2 xdq1 xmpd xmt xdq2 xme xcint xrd1 xrd2 xrz \
+        xdf1 xmfa1 xmfb1 xmfc1 xmfd1 xmfd2 xmfc2 xmfb2 xmfa2 xdf2 xmft \
+        xdk1 xmkf1 xmdb1 xmkf2 xmkf6 xmdb2 xmkf3 xmdb3 xmkf7 xmkf4 xmdb4 xmkf5 xdk2 \
+        xdd1 xmks1 xmda1 xmks2 xmda2 xmks3 xdd2 xdz1 xmfoa xmfdi xmfob xdz2 xmfs xcd
     channel::quiet {z EDGE OUT}
 
     # Spines, and the port tracks carried out to the left edge
@@ -278,6 +404,9 @@ proc draw_crovane_integrator {} {
         if {$net eq "EDGE"} { set heights [expr {$ybottom - 1.5}] }
         if {$net eq "z"} { set heights [expr {$ybottom - 4.0}] }
         channel::spine $net $x {} $heights
+    }
+    dict for {net x} $lower {
+        channel::spine $net $x
     }
     foreach {net index} {INP 4 INN 4 RANGE 5 VTIA 5} {
         channel::extend $index $net 0.5
@@ -291,8 +420,8 @@ proc draw_crovane_integrator {} {
     foreach {net index} {INP 4 INN 4 RANGE 5 VTIA 5} {
         pin $net m3 0.5 [channel::track $index $net]
     }
-    foreach net {pd d1 s1 s2 tail clamp_gate limit_gate EDGE z} {
-        set x [dict get $bank $net]
+    foreach net {pd d1 s1 s2 tail clamp_gate limit_gate EDGE z FAST ARM da db SET VALID DISARM} {
+        set x [expr {[dict exists $lower $net] ? [dict get $lower $net] : [dict get $bank $net]}]
         set y [lindex [dict get $spines $net] 2]
         box values $x $y $x $y
         label $net c m4

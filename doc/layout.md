@@ -44,7 +44,7 @@ that block alone.
 | crovane_tia | 9,890 | 220 fF | op-amp phase margin, TIA alone | layout_tia.png |
 | crovane_detector | 15,593 | 495 fF | HOLD less REPL at the setpoint | layout_detector.png |
 | crovane_servo | 41,717 | 1,112 fF | preset loop phase margin | layout_servo.png |
-| crovane_integrator | 37,084 | 1,324 fF | unity-gain frequency gm / 2 pi Cint | layout_integrator.png |
+| crovane_integrator | 49,395 | 2,079 fF | unity-gain frequency gm / 2 pi Cint | layout_integrator.png |
 
 Areas and wiring (the sum of the capacitors in the extracted netlist) are
 from each block's own `signoff run`. The figures of the rows are in the README.
@@ -95,7 +95,7 @@ nofill layer of the kit: Activ (1/23), GatPoly (5/23), Metal1 to Metal5 (8/23,
 | crovane_tia | 6,541 | 66% |
 | crovane_detector | 6,368 | 41% |
 | crovane_servo | 25,621 | 61% |
-| crovane_integrator | 23,385 | 63% |
+| crovane_integrator | 25,732 | 52% |
 
 The fill exclusion is in the chip views only. With the nofill layers in the
 GDS that signoff extracts, Magic lost about half the wiring capacitance (the
@@ -196,14 +196,46 @@ The bias row is a dummy, xmn2, xmb1, xmb2, xmn1, xmb3, xmzb, xmb4, xmb5, xmn3
 and a dummy, then xmcb, and the tail mirror is a dummy, xmpd, xmt and a
 dummy.
 
-The five PMOS whose body is not VDD (xme, xmcd, xmzd, xmcl and xmzc) sit in
-one row, each in an NWell of its own. The wells stand 3.4 um apart with a
+Five of the PMOS whose body is not VDD (xme, xmcd, xmzd, xmcl and xmzc) sit
+in one row, each in an NWell of its own. The wells stand 3.4 um apart with a
 substrate tie between every two, because their bodies are on VTIA, EDGE, OUT
 and z. xme is drawn as the triode xmf that it copies, two 10 um fingers in a
 guard ring in the same orientation, and its source and ring go to VTIA. Its
 strips leave on Metal3 across the fingers, since a Metal2 drop along a strip
 would pass the gate pads closer than 0.21 um. The other four have a tie strip
 under them.
+
+The fast path's mirror onto z continues that row, so z's track in the channel
+below grows only by the mirror's own length. xmfo is drawn as 16 fingers of
+0.5 um, the size of its diode xmfdi, in two halves of eight on either side of
+xmfdi and between dummies, with the ARM switch xmfs at the end and a
+substrate tie under the group. LVS merges the halves back to w=8u.
+
+The rest of the fast path lies in four rows under the mirror, each over a
+channel of its own. From the top, they are:
+
+| Row | Devices, left to right |
+|---|---|
+| NMOS, 1/4 and latch | dummy, xmks1, xmda1, xmks2, xmda2, xmks3, dummy, xmvs, xml1 to xml3, xmin, xmfbk, xmfz |
+| NMOS, 2/10 | dummy, xmkf1, xmdb1, xmkf2, xmkf6, xmdb2, xmkf3, xmdb3, xmkf7, xmkf4, xmdb4, xmkf5, dummy, xmkfs |
+| PMOS, comparator | dummy, xmfa, xmfb, xmfc, xmfd, xmfd, xmfc, xmfb, xmfa, dummy, xmft, then xmv |
+| PMOS, long devices | xmtra, xmpu, xmip, then the DISARM capacitor xcd |
+
+The comparator pair is one common-centroid row, each device split into two
+halves (2 um, and 2.2 um for xmfc). The four HOLD side diodes, the five FAST
+sinks and the two range sinks interleave so that each group is centred on
+the middle of its row, and the REPL side diodes sit among their three SET
+sinks in the same way. The two PMOS rows share one VDD well. xmv, whose body
+is on VTIA, stands in an NWell of its own 3.4 um to the right of it, with a
+substrate tie between. The schematic's latch devices xms1 to xms3 are drawn
+as xml1 to xml3, because the degeneration switches already hold those
+names. LVS matches by connection, so only the drawing is affected.
+
+The 10 um MIM xcd sits right of the long PMOS, with its top plate on DISARM
+and its bottom plate on VDD. The nets that stay below the mirror (da, db,
+SET, VALID and DISARM) share the spine columns of clamp_gate, limit_gate,
+EDGE, tail and s1, which only start above it. INP, INN, RANGE, VTIA, FAST
+and ARM get columns of their own, so the bank is six columns wider.
 
 Cint is 16 units of 25 um, exactly 10,000 um2, with its top plate on z and
 the bottom plate, which shields it from the substrate, on EDGE. The rhigh
