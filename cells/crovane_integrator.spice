@@ -113,9 +113,9 @@ xmvs VALID IBIAS VSS VSS sg13_hv_nmos w=1u l=20u
 * about 25 us before ARM turns on and the feedback device holds it.
 xcd DISARM VDD cap_cmim w=10u l=10u
 xmpu DISARM pd VDD VDD sg13_hv_pmos w=1u l=40u
-xms1 DISARM SET sn1 VSS sg13_hv_nmos w=1u l=2u
-xms2 sn1 VALID sn2 VSS sg13_hv_nmos w=1u l=2u
-xms3 sn2 IBIAS VSS VSS sg13_hv_nmos w=2u l=20u
+xml1 DISARM SET sn1 VSS sg13_hv_nmos w=1u l=2u
+xml2 sn1 VALID sn2 VSS sg13_hv_nmos w=1u l=2u
+xml3 sn2 IBIAS VSS VSS sg13_hv_nmos w=2u l=20u
 xmip ARM DISARM VDD VDD sg13_hv_pmos w=0.5u l=4u
 xmin ARM DISARM VSS VSS sg13_hv_nmos w=2u l=1u
 xmfbk DISARM ARM VSS VSS sg13_hv_nmos w=1u l=2u

@@ -232,3 +232,131 @@ unless a row names another run.
        overshoot at tt on the 150 mV range from 28.5% to 22% (schematic).
        The bootstrap is not isolated, because no step overshoots by 25%.
      - setpoint_step_150 and setpoint_step_500
+   * - R22
+     - Start without the ramp's kick. With VDD and REF already up and the
+       resonator at its thermal level (0.4 mV on Cm at -40 C), the 500 mV
+       loop at slow settled at 617 us, because Cint crept from its limit to
+       its balance at the integrator's slew.
+     - Breaks settling_500 for a slow supply
+     - A normally-off sink into z (Cint's top) alone, up to about 100 to
+       200 nA over corners, switched on by a second PMOS pair on HOLD and
+       REPL once HOLD passes REPL by about 10% of the setpoint, and armed
+       only after HOLD has first fallen below REPL with REPL valid. On the
+       schematic the thermal starts at slow settle at 452 and 408 us (150 and
+       500 mV).
+     - thermal_start_150 and thermal_start_500
+   * - R23
+     - Overshoot grows with the distance from Cint's limit to the balance: 99%
+       at Rm 15 kOhm on the 500 mV range at tt.
+     - Resonator driven at twice its level
+     - The fast path of R22 cuts it to 31.1% (schematic), short of the 25%
+       aim. HOLD lags a fast-rising envelope by 10 to 20 us, so the rest is
+       the detector's (doc/failures.md). Open.
+     - overshoot_rm15_500 (pending); make resonator-range
+   * - R24
+     - The loop runs out of gain above about 90 kOhm.
+     - Product range narrower than the model's
+     - A first attempt (110 kOhm bound, 1.4 pF Cf) brought Rm 120 kOhm inside
+       the window but slowed the thermal start at slow past 600 us, raised
+       the start-up overshoot and broke the step and supply benches under
+       KLU, so it was not kept (doc/failures.md). Open.
+     - amplitude_rm120_150 and amplitude_rm120_500 (pending); make
+       resonator-range
+   * - R25
+     - Half of the triode bootstrap goes to the op-amp's virtual ground, so
+       the gate follows 0.47 of TIAOUT; the 500 mV tap sits half a unit high
+       to offset the HD2 lift.
+     - Stretch rows
+     - Built only in the attempt of R24 (0.33 pF from FB alone, the gate at
+       0.64 to 0.68 of TIAOUT, tap 36), where HD2 and HD3 at 500 mV read
+       -27.6 and -52.2 dBc at tt. Not in the circuit yet. Open.
+     - tia_hd2_500 and tia_hd3_500
+   * - R26
+     - The C0 copy runs at a gain of 0.33, so it cancels 0.66 pF and nearly
+       cuts off at DRIVE's negative peak.
+     - Margin
+     - Built only in the attempt of R24 (copy AC-coupled and self-biased at
+       twice the current, gain 0.50 to 0.51, residual -0.12 to +0.11 pF over
+       corners). Not in the circuit yet. With the sweep of R27 the
+       feedthrough loop at fast reads 0.503 with the triode off, just over
+       its budget of 0.5. Open.
+     - tia_loop (ft_gain); make resonator-range
+   * - R27
+     - tia_ac and tia_loop stopped at VCTRL of 1.40 V, below the triode's
+       edge at fast.
+     - Measurement
+     - Both benches read EDGE from an integrator in the bench and sweep up
+       to EDGE + 0.1 V. On the schematic the worst phase margin is 58.5 deg
+       at fast and the tuning range 24.7 to 26.7 dB.
+     - tia_phase_margin, tuning_range
+   * - R28
+     - Five private-well PMOS in the integrator 1.4 um apart with wells on
+       different nets; the kit's deck passes them.
+     - Foundry DRC, leakage
+     - Wells of different nets at least 3.4 um apart with substrate ties
+       between. layout/wells.py traces each well's net and fails make layout
+       on wells of different nets closer than 1.8 um (doc/layout.md).
+     - make layout; tests/test_wells.py
+   * - R29
+     - EDGE replica drawn unlike the triode; no fill exclusion; private
+       routers and typed-in offsets.
+     - Matching, maintainability
+     - xme is drawn as xmf (two 10 um fingers in a guard ring). Fill
+       exclusion covers matched devices, resistor and MIM arrays and the
+       high-impedance routes in a chip view of each block, because Magic's
+       extraction loses about half the wiring capacitance under the nofill
+       layers. One channel helper in layout/core.tcl serves the detector,
+       integrator and servo, and sizes come from the placed cells.
+     - LVS and each drawn block's row
+   * - R30
+     - The model's pull uses two loop-gain forms and the small-signal phase.
+     - Stretch row on a biased figure
+     - Open, for the model's next revision.
+     - pull_q2000
+   * - R31
+     - The model is judged on settled amplitude alone.
+     - The model's main use unchecked
+     - Open, for the model's next revision.
+     - model_agreement
+   * - R32
+     - A fast path through the OTA's own output would step VCTRL through Rz
+       and snap the gain.
+     - Breaks the continuous control
+     - The fast sink drives z alone (R22), so VCTRL follows it through Rz
+       without a step, and it is off at balance. The integrator's
+       unity-gain frequency reads 4.00 to 4.45 kHz with it (schematic).
+     - integrator_unity_gain; setpoint-step rows
+   * - R33
+     - Growth from the thermal level is 12.4 e-folds, not the few the plan
+       counted.
+     - Plan's targets infeasible as written
+     - Judged at 600 us with the aim of 480 us. The start-up gain at slow is
+       still about 3.0; the attempt of R24 lowered it to 2.75. The fast path
+       shortens the settling tail enough for both thermal starts to settle
+       by 452 us (schematic).
+     - thermal_start_150 and thermal_start_500
+   * - R34
+     - With the cancellation fixed, a loop stable at C0 of 1.5 pF cannot
+       start at 120 kOhm with C0 of 0.7 pF.
+     - Plan's range target infeasible
+     - The record holds off-nominal C0 only up to 40 kOhm and judges
+       120 kOhm on amplitude.
+     - make resonator-range
+   * - R35
+     - A trim code searched on a detector-and-integrator bench misses the
+       servo's offset.
+     - Trimmed sigma
+     - Open, with the setpoint trim.
+     - the trimmed-sigma record (not built)
+   * - R36
+     - The additions would double CI's time.
+     - CI aim
+     - One CI row a feature where one run shows it (two thermal starts,
+       Rm 15 and 120 kOhm at tt); the Rm, C0 and event matrices are make
+       resonator-range. CI's wall time is recorded in the README.
+     - CI wall time
+   * - R37
+     - With DVDD absent, cross-coupled level shifters start undetermined.
+     - Amplitude window
+     - Open, with the setpoint trim.
+     - a level-shifter bench (not built)

@@ -194,8 +194,7 @@ proc draw_crovane_integrator {} {
     lappend items [list xmkfs $nmos {w 2 l 1 nf 1} 1 FAST kfx RANGE]
     lassign [integrator::row -2 $left $y $items] - top
 
-    # REPL side diode among its SET sinks, the valid sink and the arming latch. The schematic's
-    # xms1 to xms3 are drawn as xml1 to xml3, because the degeneration switches hold those names.
+    # REPL side diode among its SET sinks, the valid sink and the arming latch.
     set y [integrator::channel -1 $top {db RANGE} {VSS da SET VALID DISARM sn1 sn2 ARM FAST} p]
     set short {w 1 l 4 nf 1}
     lassign [integrator::row -1 $left $y [list \

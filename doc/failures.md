@@ -324,7 +324,7 @@ feedthrough and less start-up gain. Cancelling less (xcx of 1.85 pF, the
 least that keeps the feedthrough loop under 0.5 at fast) brought only one of
 the four slow cases at 0.7 pF inside 600 us and raised the start-up
 overshoot at tt from 22% to 40%, so the cancellation stays at 2 pF. The range
-is recorded in Loop start-up over the resonator's C0.
+was recorded in a C0 record that the resonator-range record (Loop over the resonator range) has since replaced.
 
 That was the circuit with the 80 kHz gate coupling (200 kOhm of rhigh and
 10 pF). After the coupling moved to 60 kOhm and 4 pF for the loop phase at
@@ -342,3 +342,89 @@ VCTRL balances about 30 mV higher, closer to Cint's limit. The cause of the
 larger overshoot at slow was not traced further. No row depends on
 the overshoot, and the loop still settles in 430 us there. It stays open as
 a design figure.
+
+## Fast path: comparator inputs left floating
+
+The first fast path named its inputs HOLD and REPL inside the integrator,
+whose ports are INP and INN, so the comparator read two floating nets and
+VALID stayed at 0. The devices now use the port names. These figures and
+those of the next four notes are from runs of the 150 mV and 500 mV loops on
+the schematic at slow, outside signoff, while the fast path was sized.
+
+## Fast path: arming glitch at power-up
+
+With large SET mirror devices, SET was still high when VALID rose about
+27 us into a 1 us ramp at slow, and DISARM dipped to 2.77 V. Small SET
+mirrors (w=1 l=4), a longer VALID device and a 20 nA set current, which
+filters HOLD < REPL for about 25 us, removed the dip.
+
+## Fast path: operating point that silently became a transient
+
+With the supply settled, the 500 mV thermal start at slow read 392 us and
+25.5% overshoot, but the operating point had failed and the run had started
+like a power-up. The comparator's REPL-side diode carries no current once
+the pair is fully switched. A 1.25 nA trickle into it (xmtra) lets the
+operating point converge. A trickle on the HOLD side shifted the threshold
+and was removed.
+
+## Fast path: a high-gain sink that overshot its balance
+
+A high-gain comparator into a 240 nA limited sink reacted about 25 us late,
+because its mirror gates were 480 um2, and once on it drove z from 1.17 V to
+0.95 V, well below the 1.075 V balance. The 500 mV amplitude collapsed to
+250 mV and the thermal start at slow settled at 604 us with 28.4%
+overshoot. The current-mode output with small mirrors that replaced it
+settles at 409 us with 27.7%.
+
+## Fast path: threshold low enough to leak at balance
+
+With the REPL-side device at 5.2 um the 150 mV threshold was low enough to
+leave FAST about 88 mV up at balance at fast, a standing sink of 0.2 nA with
+a gm of its own, and the integrator's unity-gain frequency at fast rose from
+3.95 to 4.38 kHz (integrator_alone, schematic). At 4.4 um it reads 4.00 kHz,
+and the thresholds sit near 10, 14 and 14 mV (slow, tt, fast) on the 150 mV
+range and 20 to 30 mV on the 500 mV range.
+
+## Overshoot at Rm 15 kOhm with the fast path
+
+The fast path cut the 500 mV loop's start-up overshoot at Rm 15 kOhm and tt
+from 99% (extracted core) to 31.1% (schematic), against the row's 25%. HOLD
+lags a fast-rising envelope by 10 to 20 us, so the comparator sees the
+excess late; in the thermal start at slow HOLD - REPL was still -27 mV at
+370 us, when the amplitude was already 579 mV. The 150 mV loop at Rm 15 kOhm
+was not helped (41.9%, settling at 637 us), and the run did not save ARM or
+FAST, so the cause is not known. Both stay open: overshoot_rm15_500 is
+listed in signoff/pending.
+
+## RANGE lowered while running, with the fast path
+
+The fast path pulls VCTRL from 1.17 to 0.91 V within 20 us of RANGE falling
+to 150 mV, far below the 150 mV balance near 1.19 V. The amplitude then
+undershoots to 81 mV while the main OTA slews VCTRL back at about 1.5 mV/us,
+and the loop takes 383 us to come within 10% (about 300 us before). The
+sink acts on z alone, as it must to leave no step across Rz, so VCTRL lags z
+by about Rz times VCTRL's capacitance. A smaller maximum current or a
+matched raising path are the candidates. The figure is from a RANGE toggle
+at tt on the schematic, outside signoff.
+
+## Maximum transimpedance raised with a smaller Cf
+
+A first attempt at the resonator range raised the Rf bound to 110 kOhm with
+Cf of 1.4 pF, narrowed the triode to 14 um, isolated the sense node with
+2 kOhm, bootstrapped the gate from FB alone with 0.33 pF, moved the 500 mV tap
+back to tap 36 and rebuilt the C0 copy (gate AC-coupled and self-biased at
+twice the current, real gain 0.51). On the schematic it brought Rm 120 kOhm
+at tt within the window (-6.7% and -9.1% on the two ranges, against -34% on
+the 150 mV range before), TIAOUT HD2 and HD3 at 500 mV to -27.6 and -52.2
+dBc at tt, and DRIVE HD2 from 13% to 4.4%, with the TIA phase margin at
+58 deg or more. It was not kept, for three reasons. The start-up gain at slow
+fell from about 3.0 to 2.75 (an e-fold every 36.5 us), so the thermal start
+at slow settled at 701 and 771 us. The start-up overshoot from the ramp rose
+to 34 to 44%. And the step and supply benches stopped at 5e-11 s with a
+timestep too small under KLU, which main's TIA or main's driver alone avoid.
+The model's fit also refused it, because the series load seen through the
+loop phase moved from 11.6 to 17.7 kOhm over VCTRL. At slow the new copy
+over-cancels C0 (-0.12 pF) and the Rf Cf corner lags 61 deg with the triode
+off, which together hold the start gain down. The amplitude rows at Rm
+120 kOhm stay open in signoff/pending. The figures are from tia_loop, tia_ac
+and the loop benches on the schematic at each corner.
