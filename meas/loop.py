@@ -52,8 +52,11 @@ def overshoot(amplitudes, setpoint):
         raise MeasureError(f"{len(amplitudes)} cycle amplitudes, at least {MEDIAN_CYCLES + 1} needed for the overshoot")
     windows = np.lib.stride_tricks.sliding_window_view(amplitudes, MEDIAN_CYCLES)
     envelope = np.median(windows, axis=1)
+    # A run that never rises through the setpoint counts from its first fall below it, so the
+    # power-up excursion of DRIVE does not stand for an overshoot.
     rises = np.nonzero((envelope[:-1] < setpoint) & (envelope[1:] >= setpoint))[0]
-    first = rises[0] + 1 if rises.size else 0
+    falls = np.nonzero((envelope[:-1] >= setpoint) & (envelope[1:] < setpoint))[0]
+    first = rises[0] + 1 if rises.size else falls[0] + 1 if falls.size else 0
     return 100 * (envelope[first:].max() - setpoint) / setpoint
 
 

@@ -152,6 +152,8 @@ def test_overshoot_of_runs_that_never_cross():
     # From above it counts from the start; from below the figure is negative
     assert loop.overshoot(SETPOINT * np.repeat([1.2, 1.1, 1.0], 6), SETPOINT) == pytest.approx(20.0)
     assert loop.overshoot(SETPOINT * np.repeat([0.2, 0.5, 0.8, 0.9], 6), SETPOINT) == pytest.approx(-10.0)
+    # A power-up excursion, then growth that stops 8% short of the setpoint
+    assert loop.overshoot(SETPOINT * np.repeat([3.0, 0.1, 0.5, 0.9, 0.92], 6), SETPOINT) == pytest.approx(-8.0)
     with pytest.raises(MeasureError, match="at least 6 needed"):
         loop.overshoot(SETPOINT * np.ones(5), SETPOINT)
 
