@@ -9,8 +9,11 @@ rdet ib_det 0 5meg
 
 * The integrator is here only for EDGE, its diode copy of the triode, so the
 * sweep can be set from the triode's own turn-on edge at each corner.
+* HOLD sits 100 mV below REPL, as with no signal, because with both inputs equal
+* the fast path's arming latch has no definite state and the operating point fails.
+vrepl repl 0 0.7
 vhold hold 0 0.6
-xint vdd 0 hold hold intout vtia range ib_int crovane_integrator
+xint vdd 0 repl hold intout vtia range ib_int crovane_integrator
 
 * VCTRL from a bench source through the integrator's own source resistance
 vctl ctlsrc 0 1.0
