@@ -183,7 +183,7 @@ unless a row names another run.
        reaches 34 to 50% at 1.5 pF. On the earlier circuit the range began
        between 0.7 and 1.0 pF, and cancelling less was held to 1.85 pF by the
        feedthrough loop at fast, so the cancellation stays at 2 pF.
-     - make c0-range (Loop start-up over the resonator's C0), the
+     - make resonator-range (Loop over the resonator range), the
        datasheet
    * - R17
      - Setpoint mismatch margin. 30 samples gave sigma 2.84% against 3%.

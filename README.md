@@ -45,7 +45,7 @@ extracted layouts.
 | crovane_driver | degenerated NMOS common source into 12 kOhm of rppd, Cc and Rb on the gate, C0 cancellation | VDD VSS IN BIAS OUT CANCEL |
 | crovane_servo | 5T OTA DC servo with low-pass and a buffered output, Ccomp returned to a replica preset | VDD VSS DRIVE VCM OUT IBIAS |
 | crovane_detector | NMOS peak follower, 2 pF hold, bleed, replica at K times the hold current, HOLD clamp | VDD VSS DRIVE VSET RANGE HOLD REPL IBIAS |
-| crovane_integrator | PMOS-input 5T OTA into 6 MOhm and 15 pF, returned to the triode's turn-on edge | VDD VSS INP INN OUT VTIA RANGE IBIAS |
+| crovane_integrator | PMOS-input 5T OTA into 6 MOhm and 15 pF, returned to the triode's turn-on edge, with an armed fast sink on Cint for large errors | VDD VSS INP INN OUT VTIA RANGE IBIAS |
 | crovane_bias | self-cascoded beta multiplier with start-up | VDD VSS IB_TIA IB_SERVO IB_DET IB_INT |
 | crovane_ladder | 40-unit rppd ladder, RANGE inverter and transmission-gate mux | VDD VSS REF RANGE VTIA VCM VSET |
 
@@ -54,6 +54,20 @@ joined to OUT at the top level and is brought out so that a testbench can
 open the op-amp loop. CANCEL is joined to SENSE.
 
 ## Results
+
+The table below is from the CI run of the circuit before the integrator's fast
+path was added, and it has not been redrawn from a run of the present
+circuit. The present circuit's own figures so far are these. On the
+schematic (`signoff sim --schematic`), the thermal-level starts at slow settle
+in 452 us (150 mV) and 408 us (500 mV), the setpoint sigma over 30 samples is
+1.52%, and the model matches the transistors within 0.43% at tt. In CI's run
+of commit 88afc77 with the core extracted, the 500 mV overshoot at Rm of
+15 kOhm read 33.5% and the amplitude at Rm of 120 kOhm -34.5% and -29.0% (150
+and 500 mV, tt), the rows listed in `signoff/pending`. That run's only other
+failed row was the tuning range at slow, read as 12.4 dB after the operating
+point of tia_ac failed (`doc/failures.md`); with the fix it reads 26.8 dB at
+slow on the extracted core (`signoff sim signoff/crovane.toml tia_ac --corner
+slow`).
 
 Every row was run twice at tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V,
 -40 C) and fast (ff, bcs passives, 3.6 V, 105 C). The extracted figures (ext)
@@ -194,9 +208,10 @@ extracted, in about 7 minutes. Six targets run outside CI because
 they take long: `make model-grid` runs the model bench at typical on the
 extracted core and then its fitted Verilog-A model over Q and Rm
 (`doc/model_grid.md`), `make vstep` steps VDD by 0.6 V and by 0.1 V in the
-settled 150 mV loop (`doc/vstep.md`), `make c0-range` runs both loops from the
-supply ramp with the resonator's C0 at 0.5 to 1.5 pF, at tt and slow on the
-schematic (`doc/c0_range.md`), `make crossings` runs the block benches and both
+settled 150 mV loop (`doc/vstep.md`), `make resonator-range`
+runs both loops at tt and slow over Rm of 15 to 120 kOhm and C0 of 0.7 to 1.5 pF,
+and the 150 mV loop through a RANGE toggle, REF up before VDD and a 20 us VDD
+loss, on the schematic (`doc/resonator_range.md`), `make crossings` runs the block benches and both
 loops at the crossings of the specification's ranges (`doc/crossings.md`),
 `make mismatch-groups` samples the setpoint with one group of devices
 mismatched at a time (`doc/mismatch_groups.md`), and `make plots` draws the
@@ -214,12 +229,13 @@ example `make results-table RUNS="sch=build/sch ext=build/signoff/crovane"`.
 
 `.ci/run` installs the Python packages into `build/venv`, runs `make layout`
 and `make test`, then `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending`. A whole CI run on a clean clone, with the model
-bench in it, took 30.6 minutes (1,836 s) on this 8-core machine while two
-other single-thread simulations ran beside it for its first 10 minutes.
-The spec check of `signoff/crovane.toml` took most of it. Its runs add up to
-about 12,900 s of simulation, and the model bench adds 5.3 to 5.8 minutes
-of wall time a corner to it, its two transistor loops side by side.
+prints `signoff/pending`. CI's run of commit 88afc77 on a clean clone took
+2,791 s (46.5 minutes) on this 8-core machine, against the aim of 30 minutes.
+The spec check of `signoff/crovane.toml` took 2,669 s of it. It gained five
+whole-loop runs with the core extracted (the two thermal starts and Rm of 15
+and 120 kOhm), and the extracted integrator with its fast path holds 2,079 fF
+of wiring against 1,324 fF before. The time has not yet been found in the
+runs themselves.
 
 ## Layout of the repository
 
@@ -236,7 +252,29 @@ of wall time a corner to it, its two transistor loops side by side.
 
 ## Open items
 
-`signoff/pending` holds no open item. The stretch rows on the TIA's HD2 and
-HD3 at 500 mV are printed as missed in every run and gate nothing, and the
-start-up overshoot of the 500 mV loop at slow misses the design's own aim of
-25% (`doc/failures.md`).
+`signoff/pending` lists every row that is not met yet and every part of the
+specification that is not built yet, and CI prints it. The rows not met are
+the start-up overshoot at Rm of 15 kOhm on the 500 mV range (31% on the
+schematic against 25%) and the amplitude at Rm of 120 kOhm on both ranges,
+because the TIA's largest transimpedance covers about 90 kOhm. A first
+attempt at a larger transimpedance slowed the thermal start at slow and was
+not kept (`doc/failures.md`, Maximum transimpedance raised with a smaller
+Cf). The bootstrap and C0 cancellation repairs of the design review (R25, R26)
+went with that attempt and are not in the circuit yet, and the feedthrough
+loop at fast reads 0.503 with the triode off, just over its budget of 0.5.
+The seven rows of the setpoint trim's logic are pending, because the trim is
+not built, and so are the Duffing resonator, the trim DAC and its level
+shifters, the trim logic and its planted fault.
+
+The stretch rows on the TIA's HD2 and HD3 at 500 mV are printed as missed in
+every run and gate nothing. The design's own aims that are missed are listed
+in `doc/resonator_range.md` (start-up overshoot over 25% at Rm of 15 kOhm and
+at C0 of 1.5 pF, RANGE raised while running back within 10% in 201 us against
+150 us) and `doc/failures.md`.
+
+The fill exclusion is drawn in a chip view of each block
+(`build/layout/crovane_<block>.chip.gds`), while signoff reads the view
+without it, because Magic's extraction loses about half the wiring
+capacitance under the kit's nofill layers (the integrator read 594 fF against
+1,323 fF). The chip view differs from the signed-off view only by those
+layers. CI does not run DRC or LVS on the chip views.

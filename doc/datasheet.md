@@ -33,9 +33,9 @@ names its runs.
 | VDD | 3.0 to 3.6 V | |
 | Temperature | -40 to 105 C | |
 | Resonator | Rm 40 kOhm, Q 200, fs 1.00116 MHz | the benches' resonator: 1.27 H, 19.9 fF, 1 pF of feedthrough C0 and 2 pF of pad on each electrode |
-| Motional resistance | 15 to 60 kOhm | both ranges within 10% of the setpoint (envelope model, see "Resonator range"), and to 90 kOhm on the 500 mV range |
+| Motional resistance | 15 to 80 kOhm | both ranges within 10% of the setpoint on the transistors at tt and slow (schematic, "Resonator range"), except the 150 mV range at 80 kOhm and tt (11.5% low); at 15 kOhm the 150 mV range settles after 607 to 637 us at tt; neither range reaches the window at 120 kOhm |
 | Q | 200 to 20,000 | envelope model; settling grows with Q |
-| Feedthrough C0 | 0.7 to 1.5 pF | both loops settle by 600 us at tt and slow (schematic); the driver cancels 1 pF |
+| Feedthrough C0 | 0.7 to 1.5 pF | both loops settle by 600 us at 40 kOhm at tt and slow (schematic); the driver is sized to cancel 1 pF, and at its present gain of about 0.33 it cancels about 0.66 pF |
 
 The corners are tt (3.3 V, 27 C), slow (ss devices, wcs resistors and
 capacitors, 3.0 V, -40 C) and fast (ff, bcs, 3.6 V, 105 C).
@@ -43,13 +43,17 @@ capacitors, 3.0 V, -40 C) and fast (ff, bcs, 3.6 V, 105 C).
 ## Connecting it
 
 Join SENSE and DRIVE to the two electrodes with as little wiring as possible.
-The driver cancels 1 pF of electrode-to-electrode feedthrough with an inverted
-half-scale copy of DRIVE into SENSE through 2 pF, so a resonator with another
-C0 changes the start-up gain (see "Resonator range"). REF must be quiet,
+The driver cancels electrode-to-electrode feedthrough with an inverted copy of
+DRIVE into SENSE through 2 pF. The copy was sized for a gain of 0.5, to cancel
+1 pF, but runs at about 0.33 (body effect and its bias), so it cancels about
+0.66 pF. A resonator with another C0 changes the start-up gain (see "Resonator range"). REF must be quiet,
 because the setpoint is a fixed fraction of it and the amplitude follows it
 in proportion.
 
 ## Performance
+
+This table is from the CI run of the circuit before the integrator's fast path
+was added; the README gives the present circuit's figures so far.
 
 | Row | Limit | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
 |---|---|---|---|---|---|---|---|
@@ -114,9 +118,10 @@ The specification bounds the current at typical only. At the fast corner the
 driver's rppd load alone takes (VDD - 1.29 V) / 12 kOhm, so the IP draws
 329 uA there. The 150 mV range draws about the same.
 
-The drawn core (TIA, detector, servo and integrator) covers 103,253 um2 in
-four cells: 9,890 um2 for the TIA, 15,593 for the detector, 41,688 for the
-servo and 36,082 for the integrator. The driver, bias and ladder are
+The drawn core (TIA, detector, servo and integrator) covers 116,595 um2 in
+four cells: 9,890 um2 for the TIA, 15,593 for the detector, 41,717 for the
+servo and 49,395 for the integrator with its fast path (each block's own
+signoff run). The driver, bias and ladder are
 schematic blocks with no layout, and there is no top-level layout.
 
 ## Start-up and settling
@@ -130,6 +135,17 @@ setpoint and stay there 233 to 430 us after a 1 us ramp (extracted), and a
 in 305 us on the 150 mV range and 410 us on the 500 mV range.
 
 ![Start-up](plots/startup.png)
+
+Large errors have a path of their own. Once the amplitude passes the setpoint
+by about 10%, a second PMOS pair on HOLD and REPL turns on a sink of 100 to
+200 nA (over corners) into Cint's top plate alone, so VCTRL follows through Rz
+without a step and the small-signal loop is unchanged at balance. The sink is
+armed only once HOLD has first fallen below REPL after power-up, because at
+power-up HOLD is charged far above REPL while the servo brings DRIVE down.
+With VDD and REF already up and the resonator starting from its thermal level
+(0.4 mV on Cm at -40 C), both ranges settle at slow in 452 us (150 mV) and
+408 us (500 mV), against 476 and 617 us without the fast path (schematic). The
+start-up figure and plot above are from the circuit before the fast path.
 
 The transimpedance at 1 MHz moves over about 25 dB as VCTRL goes from 0.15
 to 1.4 V, from 2 kOhm with the triode fully on to the 36 kOhm of the rppd
@@ -205,23 +221,24 @@ moves with Rm, because the phase of the rest of the loop is weighed against
 Rm. At a Q of 2,000 on the 150 mV range it reads +21 ppm at 15 kOhm, +0.9 at
 30, -9.3 at 40, -28 at 60, -58 at 90 and -93 at 120 kOhm.
 
-The start-up gain also rests on the resonator's feedthrough C0, because the
-driver cancels 1 pF of it. `make c0-range` runs both loops from the supply
-ramp at tt and slow with C0 from 0.5 to 1.5 pF (schematic,
-`doc/c0_range.md`):
+The transistor loops were run over the same range by `make resonator-range`
+(schematic, every block a schematic, `doc/resonator_range.md`), from the 1 us
+supply ramp for 1.2 ms, with C0 off its nominal 1 pF only up to 40 kOhm:
 
-| C0 (pF) | tt, both ranges | slow, 150 mV | slow, 500 mV |
-|---|---|---|---|
-| 0.5 | settled by 488 us | settled by 470 us | 766 us (831 us after a 50 us ramp) |
-| 0.7 | settled by 401 us | settled by 397 us | settled by 559 us |
-| 1.0 | settled by 333 us | settled by 319 us | settled by 438 us |
-| 1.3 | settled by 298 us | settled by 267 us | settled by 381 us |
-| 1.5 | settled by 289 us | settled by 208 us | settled by 350 us |
+| Rm (kOhm) | tt, 150 mV | tt, 500 mV | slow, 150 mV | slow, 500 mV |
+|---|---|---|---|---|
+| 15 | +3.6%, settles in 637 us | +3.2%, 498 us | +3.2%, 476 us | +1.4%, 323 us |
+| 40 | +2.1%, 314 us | +1.6%, 226 us | +2.1%, 310 us | +2.1%, 226 us |
+| 80 | 11.5% low | 8.9% low | 4.9% low | 6.3% low |
+| 120 | 35.6% low | 29.9% low | does not start | does not start |
 
-Both loops settle within 10% by 600 us from 0.7 to 1.5 pF at both corners,
-and at 0.5 pF everything but the 500 mV loop at slow does. Above 1 pF the
-start-up overshoot grows to 34 to 50% at 1.5 pF, against the design's aim of
-25%.
+With C0 of 0.7 and 1.5 pF every case at 40 kOhm settles within 10% by 444 us,
+and at 15 kOhm only the 150 mV loop misses 600 us (607 to 637 us at tt, 612 us
+at slow with 1.5 pF). The start-up overshoot passes the design's aim of 25%
+at 15 kOhm and at 1.5 pF (26 to 52%). The model's grid above is more hopeful
+at the top of the range than the transistors. Above about 60 kOhm VCTRL rests
+at Cint's state limit, about 0.1 V below the triode's turn-on edge, where the
+triode still conducts.
 
 ## Supply step
 

@@ -428,3 +428,14 @@ over-cancels C0 (-0.12 pF) and the Rf Cf corner lags 61 deg with the triode
 off, which together hold the start gain down. The amplitude rows at Rm
 120 kOhm stay open in signoff/pending. The figures are from tia_loop, tia_ac
 and the loop benches on the schematic at each corner.
+
+## Tuning range read low after a failed operating point
+
+In CI's run of commit 88afc77 the tuning range at slow read 12.4 dB on the
+extracted core, against 26.7 dB on the schematic. tia_ac now holds an
+integrator for its EDGE, with both inputs on one 0.6 V source. The fast path's
+arming latch then has no definite state, ngspice reported a singular matrix
+at DISARM and fell back to a transient operating point, and the lowest VCTRL
+points read 9.4 kOhm instead of 1.9 kOhm. The two TIA benches now hold HOLD
+100 mV below REPL, as with no signal, so the latch is armed and the operating
+point converges. tia_ac at slow on the extracted core then reads 26.8 dB.

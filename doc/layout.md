@@ -101,8 +101,9 @@ The fill exclusion is in the chip views only. With the nofill layers in the
 GDS that signoff extracts, Magic lost about half the wiring capacitance (the
 TIA read 107 fF instead of 220 fF, and VCTRL 0.6 fF to ground instead of
 12.2 fF), because it reads them as obstructions that shield the metal from the
-substrate. The chip views pass the kit's DRC, run through a copy of each
-block's configuration that points at the chip view.
+substrate. The chip views passed the kit's DRC and LVS when they were made,
+through a copy of each block's configuration pointed at the chip view. CI
+does not run that copy.
 
 Note that Magic reads Activ.nofill and GatPoly.nofill as obstructions on the
 plane that holds diffusion, poly and the poly resistors, where they would cut
