@@ -353,7 +353,9 @@ unless a row names another run.
      - CI aim
      - One CI row a feature where one run shows it (two thermal starts,
        Rm 15 and 120 kOhm at tt); the Rm, C0 and event matrices are make
-       resonator-range. CI's wall time is recorded in the README.
+       resonator-range. CI's run of commit 88afc77 took 2,791 s, against
+       the aim of 30 minutes, so the time still has to be found in the runs
+       themselves. Open.
      - CI wall time
    * - R37
      - With DVDD absent, cross-coupled level shifters start undetermined.
