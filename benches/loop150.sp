@@ -1,7 +1,7 @@
 * Crovane closed loop, 150 mV range, from the supply ramp
 .include ../cells/crovane.spice
 .include resonator.spice
-.param ramp=1u c0=1p rm=40k kick=0 settled=0 tstop=900u
+.param ramp=1u c0=1p rm=40k kick=0 settled=0 tstop=700u
 .csparam tstop={tstop}
 
 * Supply and reference ramp together, 1 us unless a row sets ramp; RANGE low.

@@ -1,7 +1,8 @@
 * Crovane 500 mV loop: setpoint stepped up and back by about 4% after settling
 .include ../cells/crovane.spice
 .include resonator.spice
-.param vbal=1.175
+.param vbal=1.231 tup=300u tdown=550u tstop=800u
+.csparam tstop={tstop}
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 1
@@ -12,9 +13,9 @@ rrange vsrc range 1k
 * Setpoint step. Currents through 1 MOhm into the 500 mV tap and out of VCM
 * move VSET by about 20 mV and leave VCM where it was (1.48 uA in, 0.39 uA
 * out on the 4.94 kOhm units); each source rests at its tap's own level.
-vup up 0 pwl(0 1.816 300u 1.816 301u 3.296 550u 3.296 551u 1.816)
+vup up 0 pwl(0 1.816 {tup} 1.816 {tup+1u} 3.296 {tdown} 3.296 {tdown+1u} 1.816)
 rup up xdut.xladder.set500 1meg
-vdown down 0 pwl(0 1.293 300u 1.293 301u 0.908 550u 0.908 551u 1.293)
+vdown down 0 pwl(0 1.293 {tup} 1.293 {tup+1u} 0.908 {tdown} 0.908 {tdown+1u} 1.293)
 rdown down xdut.vcm 1meg
 
 xres drive sense 0 resonator kick=100
@@ -26,7 +27,7 @@ xdut vdd 0 ref range sense drive crovane
 .control
 set num_threads=1
 save v(drive) v(xdut.vctrl)
-tran 5n 800u 0 10n
+tran 5n $&tstop 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata step.dat v(drive) v(xdut.vctrl)

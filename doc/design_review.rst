@@ -362,3 +362,60 @@ unless a row names another run.
      - Amplitude window
      - Open, with the setpoint trim.
      - a level-shifter bench (not built)
+   * - R38
+     - CI's time. A whole-loop run with the core extracted costs about 1.4
+       CPU seconds per us of transient on the slower machines, CI had grown
+       to about 32,000 us of it, and the supply bench ran four loops in one
+       deck, past its 30-minute time-out on a slower machine.
+     - CI fails on a slower machine; 30-minute aim missed
+     - The setpoint and supply benches read the settled amplitude as the
+       integrator's balance, from its current at two drive levels with the
+       loop opened at the resonator (120 and 4 x 150 us, against 400 and
+       4 x 400 us). Loop runs end at 700 us and meas.loop counts a run as
+       settled only with 100 us of held band. The model bench runs one
+       ngspice at a time and its transistor loops for 250 us. The step runs
+       stay at 800 us, because steps at 120 and 200 us came before the start
+       had settled (doc/failures.md).
+     - CI wall time and the bench time table in the README
+   * - R39
+     - After RANGE falls the armed sink integrates through the resonator's
+       own decay and drives z past the shared balance.
+     - RANGE lowered at its aim with no margin
+     - Open. A disarm on the falling RANGE edge is designed on the schematic
+       (278 us to come back, 300 us before) but its integrator layout is not
+       drawn yet.
+     - make resonator-range, RANGE lowered
+   * - R40
+     - At Rm 15 kOhm the 150 mV amplitude passes the setpoint before the
+       latch arms, so the loop settles at 607 to 637 us at tt.
+     - Specification's 600 us at tt within the resonator range
+     - Open. A DC-referenced comparator does not free the sink at power-up,
+       because the excursion is held on HOLD; a latch that arms 5 us after
+       HOLD's first fall settles in 443 us on the schematic. Not drawn yet.
+     - settling_rm15_150 (pending); overshoot_rm15_500 (pending)
+   * - R41
+     - The sink has no hysteresis, so RANGE raised takes 201 us against the
+       150 us aim.
+     - Plan target
+     - Open. A switched sink with hysteresis reads 120 us on the schematic.
+       Not drawn yet.
+     - make resonator-range, RANGE raised
+   * - R42
+     - The in-phase transimpedance peaks near 21.7 kOhm whatever the Rf
+       bound, so Rm of 120 kOhm needs its gain from the driver.
+     - Plan target (Rm 120 kOhm)
+     - Open, after the setpoint trim. The pending reasons name the cause.
+     - amplitude_rm120_150 and amplitude_rm120_500 (pending)
+   * - R43
+     - The loop's damping at high Q was estimated without DRIVE's own
+       proportional path.
+     - Estimate withdrawn
+     - Open, with the model's grid over Q.
+     - the model's step rows (not built)
+   * - R44
+     - A 0.6 V supply step at slow drops the settled 150 mV amplitude to
+       about 50 mV for 210 us, because the detector reads DRIVE's DC jump.
+     - Robustness on a supply that is not quiet
+     - Open. The DC-referenced comparator is designed but not drawn, and
+       make vstep still runs at tt only.
+     - make vstep

@@ -36,12 +36,12 @@ def fundamental(t, drive, fs):
     return last_cycles(t, drive, find_cycles(t, drive, fs), orders=1)[1]
 
 
-def settle_time(edges, amplitudes, setpoint):
-    """End of the last cycle outside the band, and whether any later cycle is inside."""
+def settle_time(edges, amplitudes, setpoint, hold=0.0):
+    """End of the last cycle outside the band, and whether the band then holds for hold seconds."""
     outside = np.nonzero(np.abs(amplitudes - setpoint) > BAND * setpoint)[0]
-    if not outside.size:
-        return edges[0], True
-    return edges[outside[-1] + 1], outside[-1] < len(amplitudes) - 1
+    settle = edges[outside[-1] + 1] if outside.size else edges[0]
+    held = edges[-1] - settle
+    return settle, held > 0 and held >= hold
 
 
 def overshoot(amplitudes, setpoint):
@@ -69,14 +69,16 @@ def measure(argv):
     parser.add_argument("--tia", default="v(tiaout)")
     parser.add_argument("--supply", default="i(vsup)")
     parser.add_argument("--ramp", type=float, default=0.0, help="end of the supply ramp in s; settle_us counts from it")
+    parser.add_argument("--hold", type=float, default=0.0,
+                        help="band held in s after settling, short of which the run counts as not settled")
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--harmonics", action="store_true", help="add TIA output HD2 and HD3")
     mode.add_argument("--short", action="store_true", help="err_pct and fund_mv only, for a run started near balance")
     args = parser.parse_args(argv)
     if args.setpoint <= 0 or args.fs <= 0:
         raise MeasureError("--setpoint and --fs must be positive")
-    if args.ramp < 0:
-        raise MeasureError("--ramp must not be negative")
+    if args.ramp < 0 or args.hold < 0:
+        raise MeasureError("--ramp and --hold must not be negative")
 
     names = [args.drive]
     if not args.short:
@@ -100,11 +102,11 @@ def measure(argv):
     frequency = LAST_CYCLES / (stop - start)
 
     amplitudes = cycle_amplitudes(t, drive, edges)
-    settle, settled = settle_time(edges, amplitudes, args.setpoint)
+    settle, settled = settle_time(edges, amplitudes, args.setpoint, args.hold)
     if not settled:
         settle = t[-1]
-        note(f"the drive amplitude had not settled within {BAND:.0%} of the setpoint by the end of the data, "
-             "so settle_us is the end time and only a lower bound")
+        note(f"the drive amplitude had not held within {BAND:.0%} of the setpoint for {1e6 * args.hold:g} us "
+             "by the end of the data, so settle_us is the end time and only a lower bound")
 
     figures += [
         ("pos_exc_mv", 1e3 * (recent.max() - levels[0])),

@@ -57,19 +57,14 @@ class Bench:
         return deck
 
     def run(self, *decks):
-        """ngspice on each deck in its own folder, two at a time, failing on any error in a log."""
-        for start in range(0, len(decks), 2):
-            jobs = [(deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True))
-                    for deck in decks[start:start + 2]]
-            failed = []
-            for deck, job in jobs:
-                log = job.communicate()[0]
-                (deck.parent / "ngspice.log").write_text(log)
-                if job.returncode or FAILED.search(log):
-                    failed.append(str(deck.parent / "ngspice.log"))
-            if failed:
-                raise MeasureError(f"ngspice failed, see {' and '.join(failed)}")
+        """ngspice on each deck in its own folder, one at a time, failing on any error in a log."""
+        # One ngspice a worker: signoff already runs as many benches as there are cores.
+        for deck in decks:
+            job = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            (deck.parent / "ngspice.log").write_text(job.stdout)
+            if job.returncode or FAILED.search(job.stdout):
+                raise MeasureError(f"ngspice failed, see {deck.parent / 'ngspice.log'}")
         return [(deck.parent / "ngspice.log").read_text() for deck in decks]
 
 

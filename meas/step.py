@@ -9,6 +9,9 @@ from meas.vstep import parse_steps, stepped_cycles
 
 REFERENCE_CYCLES = 20
 SMOOTH_CYCLES = 5
+# The final level's two halves may differ by at most this share of the step; a response still
+# moving more than that when the window ends has not shown its overshoot.
+SETTLED_SHARE = 0.10
 
 
 def smoothed(amplitudes):
@@ -31,6 +34,12 @@ def step_response(ends, amplitudes, step_at, until):
     step = final - start
     if step == 0:
         raise MeasureError(f"the amplitude did not move at the step at {step_at:.4g} s")
+    half = REFERENCE_CYCLES // 2
+    last = after[-REFERENCE_CYCLES:]
+    drift = amplitudes[last[half:]].mean() - amplitudes[last[:half]].mean()
+    if abs(drift) > SETTLED_SHARE * abs(step):
+        raise MeasureError(f"the amplitude was still moving by {100 * abs(drift / step):.3g}% of the step at "
+                           f"{step_at:.4g} s over the last {REFERENCE_CYCLES} cycles of its window, so it had not settled")
 
     # Excursion past the final level, in the step's own direction
     beyond = np.sign(step) * (smoothed(amplitudes[after]) - final)

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from meas import MeasureError, Parser, loop, run, wave
+from meas import MeasureError, Parser, balance, run
 
 RANGES = ("150", "500")
 SUPPLIES = ("lo", "hi")
@@ -11,22 +11,21 @@ SUPPLIES = ("lo", "hi")
 
 def measure(argv):
     parser = Parser(prog="meas.supply", description="Amplitude change from 3.0 to 3.6 V.")
-    parser.add_argument("folder", help="folder holding loop150_lo.dat to loop500_hi.dat")
-    parser.add_argument("--fs", type=float, default=1e6, help="nominal oscillation frequency in Hz")
+    parser.add_argument("folder", help="folder holding balance150_lo.dat to balance500_hi.dat")
+    parser.add_argument("--switch", type=float, required=True, help="time in s at which each run's drive level steps up")
+    parser.add_argument("--fs", type=float, default=1e6, help="drive frequency in Hz")
     parser.add_argument("--drive", default="v(drive)")
+    parser.add_argument("--current", default="iint")
     args = parser.parse_args(argv)
-    if args.fs <= 0:
-        raise MeasureError("--fs must be positive")
+    if args.fs <= 0 or args.switch <= 0:
+        raise MeasureError("--fs and --switch must be positive")
 
     amplitudes = {}
     for setpoint in RANGES:
         for supply in SUPPLIES:
-            path = Path(args.folder) / f"loop{setpoint}_{supply}.dat"
-            t, columns = wave.read_real(path, [args.drive])
-            try:
-                amplitudes[setpoint, supply] = loop.fundamental(t, columns[args.drive], args.fs)
-            except MeasureError as error:
-                raise MeasureError(f"{path}: {error}") from None
+            path = Path(args.folder) / f"balance{setpoint}_{supply}.dat"
+            found = balance.settled_balance(path, args.switch, args.fs, args.drive, args.current)
+            amplitudes[setpoint, supply] = found["amplitude"]
 
     figures = [(f"amp{setpoint}_{supply}_mv", 1e3 * amplitudes[setpoint, supply])
                for setpoint in RANGES for supply in SUPPLIES]

@@ -111,7 +111,17 @@ def test_loop_not_settled_prints_the_end_time(time_grid, write_table, call):
     code, figures, err = call(loop, path, "--setpoint", SETPOINT)
     assert code == 0
     assert figures["settle_us"] == pytest.approx(60.0, abs=1e-6)
-    assert "not settled" in err
+    assert "had not held" in err
+
+
+@pytest.mark.parametrize("hold, settle", [(40e-6, 30.0), (60e-6, 80.0)])
+def test_loop_band_must_hold_after_settling(time_grid, write_table, call, hold, settle):
+    # Inside the band from 30 us on, in an 80 us run: 50 us held meets 40 us, not 60 us
+    envelope = lambda t: SETPOINT * np.where(t < 30e-6, 0.5, 1.0)
+    path = envelope_run(time_grid, write_table, envelope, stop=80e-6)
+    code, figures, err = call(loop, path, "--setpoint", SETPOINT, "--hold", hold)
+    assert code == 0, err
+    assert figures["settle_us"] == pytest.approx(settle, abs=1.01)
 
 
 def test_loop_overshoot_of_a_known_envelope(time_grid, write_table, call):

@@ -91,3 +91,21 @@ def test_step_cli_bad_file(cases, run_module, name):
     assert code != 0
     assert figures == {}
     assert len(err.strip().splitlines()) == 1
+
+
+def test_step_window_still_moving_fails():
+    # The new level is still climbing by 2% of the step a cycle when the window ends
+    ends = np.arange(1, 81) * 1e-6
+    amplitudes = np.full(80, 1.0)
+    amplitudes[40:] = 1.0 + 0.04 * (1 - 0.98 ** np.arange(1, 41))
+    with pytest.raises(MeasureError, match="had not settled"):
+        step.step_response(ends, amplitudes, 40e-6, 80e-6)
+
+
+def test_step_window_settled_within_a_tenth_passes():
+    ends = np.arange(1, 81) * 1e-6
+    amplitudes = np.full(80, 1.0)
+    amplitudes[40:] = 1.04 - 0.04 * 0.85 ** np.arange(1, 41)
+    size, overshoot = step.step_response(ends, amplitudes, 40e-6, 80e-6)
+    assert size == pytest.approx(4.0, abs=0.2)
+    assert overshoot < 1.0

@@ -439,3 +439,70 @@ at DISARM and fell back to a transient operating point, and the lowest VCTRL
 points read 9.4 kOhm instead of 1.9 kOhm. The two TIA benches now hold HOLD
 100 mV below REPL, as with no signal, so the latch is armed and the operating
 point converges. tia_ac at slow on the extracted core then reads 26.8 dB.
+
+## Setpoint balance bench with a DC path through Rm
+
+The first setpoint bench that opened the loop put its tone straight through
+Rm into SENSE. About 50 uA of DC then flowed through Rm, the triode left its
+working point and DRIVE reached only 58 mV at VCTRL 1.204 V, so both levels
+sat far below the setpoint and the integrator's current was saturated at
+about 20 nA. The bench now takes the model bench's arrangement, with each Rm
+in series with an LC tuned to fs at a Q of 10. The figures are from
+`signoff sim signoff/crovane.toml setpoint --corner tt --samples 6` on the
+extracted core.
+
+## Setpoint balance bench with VCTRL held alone
+
+With VCTRL held through 1 Ohm and Cint preset by .ic, Cint's top plate did
+not start at VCTRL and relaxed through Rz with a 90 us time constant, so the
+current read at each level was still moving by about 0.06 nA (0.2% of the
+setpoint) every 10 us. Cint's top plate is now held by a source of its own
+at the same level, VCTRL through 1 MOhm so that the gate bootstrap still
+works at fs, and the integrator's current is the sum of the two holding
+currents. What is left to settle is DRIVE's mean, which the servo follows
+with a time constant of about 50 us after the tone starts. Same runs as
+above.
+
+## Supply balance on the 500 mV range at the 150 mV range's gain
+
+The supply bench's balance runs first scaled the 500 mV tone by the 150 mV
+range's drive gain (1.11). The 500 mV range's gain at its balance is about
+1.31, so the high level reached 623 mV, 25% over the setpoint, the fast path
+fired and the current fell by 150 nA within the window. The 500 mV runs now
+use their own gain, and each first level lasts 100 us, because the larger
+distortion on that range moves DRIVE's mean further. From `signoff sim
+signoff/crovane.toml supply --corner tt` on the extracted core.
+
+## Setpoint steps taken 120 and 200 us after the start
+
+To save time the step benches first stepped at 120 us, then at 200 us,
+from VCTRL and Cint preset at each corner's extracted balance. Neither
+start had settled. The kicked resonator and the detector's empty hold
+capacitor leave an excursion of about 28% in the first 20 us, and on the
+500 mV range at tt it fired the fast path and pulled the amplitude 39% low.
+The steps then read 80% overshoot (120 us) and 36% at slow on the 150 mV
+range (200 us), against 12.7% with the step at 300 us. The steps are back at
+300 and 550 us. meas.step now also fails a window whose last 20 cycles
+still move by more than 10% of the step, so a shortened run cannot pass on
+a level it never reached. From `signoff sim signoff/crovane.toml step150
+step500` at each row's corner, extracted core.
+
+## Fast path repairs not yet in the circuit
+
+A second fast path was designed on the schematic to mend the three limits of
+the first (the RANGE fall, the late arming at Rm 15 kOhm and the lack of
+hysteresis). It adds a pair on DRIVE's low-passed mean against VCM to the
+comparator, arms the latch about 5 us after HOLD first falls below REPL
+instead of 25 us, disarms it on a falling RANGE edge, and switches a fixed
+sink of 100 nA (150 mV range) or 50 nA (500 mV range) with hysteresis. On
+the schematic at tt it settles the 150 mV loop at Rm 15 kOhm in 443 us
+(637 us before), brings RANGE raised within 10% in 120 us (201 us) and RANGE
+lowered in 278 us (300 us), and reads 27.9% start-up overshoot on the
+500 mV range at Rm 15 kOhm (31.1%), still over the row's 25%. The DC pair
+alone could not free the sink at power-up, because the power-up excursion
+is held on HOLD, not on DRIVE, until the HOLD clamp releases it. The
+integrator gains 16 devices and two ports, and its layout is not drawn yet,
+so the circuit stays as it was and the rows it would move stay in
+signoff/pending. The runs were single-corner loop and events runs on the
+schematic, outside signoff's whole run; no extracted, mismatch or supply
+step run was made of it.

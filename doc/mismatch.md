@@ -1,10 +1,41 @@
 # Setpoint mismatch
 
 The untrimmed setpoint error on the 150 mV range is sampled at tt in the
-setpoint bench, which starts the whole loop near balance and reads the settled
-amplitude after 400 us. The row asks for a sigma of at most 3% over 30
-samples, and we aimed at 2.2% to keep a margin for the uncertainty of a
-30-sample sigma (about 13%).
+setpoint bench. The row asks for a sigma of at most 3% over 30 samples, and
+we aimed at 2.2% to keep a margin for the uncertainty of a 30-sample sigma
+(about 13%).
+
+The setpoint is a balance: the loop settles where the integrator's current is
+zero. The bench therefore opens the loop at the resonator instead of settling
+an envelope. A tone behind Rm stands for DRIVE at the motional branch, VCTRL
+is held at the typical balance through 1 MOhm and Cint's top plate by a
+source, and the integrator's current is read at DRIVE amplitudes 3% under and
+3% over the setpoint (80 us, then 40 us). The setpoint of the sample is where
+the straight line through the two points crosses zero. Every block of the
+loop takes part, the servo's offset included, and the run is 120 us against
+the 400 us of the closed-loop bench it replaced. meas.balance fails a level
+whose current still moves by more than 5% of the change between the levels
+across its window.
+
+On the same six seeds at tt, extracted core, the balance bench read these
+errors against the closed-loop bench started near balance and run for 400 us.
+
+| Sample | Closed loop, 400 us | Balance, 120 us | Difference |
+|---|---|---|---|
+| 1 | -0.38% | -1.16% | -0.78% |
+| 2 | 1.13% | -0.37% | -1.50% |
+| 3 | 2.51% | 1.63% | -0.88% |
+| 4 | 0.40% | -0.11% | -0.51% |
+| 5 | 4.62% | 3.92% | -0.70% |
+| 6 | 3.99% | 3.36% | -0.63% |
+| Sigma | 2.00% | 2.10% | 0.35% |
+
+The balance bench reads 0.83% lower on average. Part of it is DRIVE's mean,
+which the servo is still pulling in at 80 us (about 0.3 mV at the end of the
+first level, the same in every sample), and part is that the closed loop was
+itself still moving by up to 0.04% at 350 us in the slowest sample. The mean
+is the systematic error at tt, which the corner rows hold on the closed loop,
+so only the sigma of this bench is a row.
 
 ## Where it comes from
 
