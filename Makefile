@@ -15,7 +15,7 @@ $(VENV)/.done: requirements.txt
 # 150 mV loop at the typical corner: amplitude error, settling time, supply current
 loop: layout
 	@echo "Simulating the whole 150 mV loop at 3.3 V and 27 C for 700 us, the core extracted (ngspice, one thread)."
-	@echo "This takes about 8 minutes; the figures follow."
+	@echo "This takes several minutes; the figures follow."
 	mkdir -p build
 	signoff sim $(CONFIG) loop150 --corner tt --out build/loop > build/loop.txt
 	head -1 build/loop.txt | sed 's/^[^:]*: //' | tr ',' '\n' | sed 's/^ *//' \
