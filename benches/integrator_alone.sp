@@ -20,7 +20,10 @@ vinn inn 0 dc 0.7
 bhold hold 0 v = v(xdut.edge) - 0.3
 lhold hold out 1g
 
-xdut vdd 0 inp inn out vtia range ib crovane_integrator
+* DRIVE's mean at VCM, as the servo holds it
+vvcm vcm 0 1.3
+
+xdut vdd 0 inp inn out vtia range ib vcm vcm crovane_integrator
 
 .control
 set num_threads=1

@@ -439,3 +439,62 @@ at DISARM and fell back to a transient operating point, and the lowest VCTRL
 points read 9.4 kOhm instead of 1.9 kOhm. The two TIA benches now hold HOLD
 100 mV below REPL, as with no signal, so the latch is armed and the operating
 point converges. tia_ac at slow on the extracted core then reads 26.8 dB.
+
+## Fast path: a DC reference does not free the sink at power-up
+
+The DC pair (DRIVE's low-passed mean against VCM) was first meant to let the
+sink act as soon as REPL was valid. In the 150 mV loop at Rm 15 kOhm (tt,
+schematic) HOLD still sat 1.27 V above REPL at 26 us and 60 mV above at
+40 us, while DRIVE's mean was already within 10 mV of VCM. The power-up
+excursion is held on HOLD, not on DRIVE, and the HOLD clamp takes about
+30 us to release it, so FAST was high from 16 to 54 us. The same run showed
+that coupling DISARM to VSS does not make the latch power up armed: DISARM
+still reached 2.8 V within the 1 us ramp, pulled up through the 5 nA pull-up
+and the kick device while their gates lagged VDD. The latch therefore still
+arms on HOLD's first fall below REPL, but with 80 nA instead of 20 nA, about
+5 us after the fall. In the next run it armed between 60 and 70 us, ahead of
+the amplitude's crossing of the setpoint at 79 us. With the 25 us filter
+DISARM had only reached 1.5 V when HOLD rose back over REPL.
+
+## Fast path: a mirrored sink that ran weak between its thresholds
+
+With hysteresis added to the sink that mirrored FAST's excess current 16
+times, the 150 mV loop at Rm 15 kOhm (tt, schematic) settled at 596 us.
+From 100 to 330 us HOLD - REPL sat at 7 to 9 mV, between the two
+thresholds, and the sink ran at about a tenth of its 120 nA while the
+amplitude stayed 12% over. The sink is now a fixed current switched by FAST
+and ARM, with FAST swinging nearly 2 V.
+
+## Fast path: hysteresis thresholds read from a ramp
+
+The comparator alone, on a HOLD ramp of 0.1 mV/us, read about 8 mV of
+hysteresis on the 150 mV range with no hysteresis current at all. FAST now
+swings nearly 2 V on a fraction of a nA of excess, and its slew lags the
+ramp by about 6 mV on the way down. A 1.25 nA hysteresis current on that
+range then put the turn-off point at -0.4 to 0.4 mV (slow to fast), so the
+150 mV range has none and the 500 mV range has 3 nA, which turns off at 7 to
+8 mV. Held at HOLD = REPL after a firing, FAST rests at 0.09 V at fast and
+the sink carries 40 pA (the previous sink carried 70 pA there). These runs
+were outside signoff.
+
+## Fast path: a fixed sink that overshot after RANGE was raised
+
+A 100 nA sink on both ranges cut the 150 mV loop's settling at Rm 15 kOhm to
+456 us (tt, schematic), but in the RANGE toggle at tt one firing on the
+500 mV range carried z from 1.217 to 1.110 V, 55 mV past its balance, and the
+amplitude fell to 404 mV. RANGE raised still took 201 us to come within
+10%. The plant gain is 3.3 times higher on the 500 mV range, so the sink
+there is now 50 nA. RANGE raised then reads 120 us and the 150 mV loop at
+Rm 15 kOhm 441 us.
+
+## RANGE lowered with the sink disarmed
+
+A falling RANGE edge now disarms the sink until HOLD first falls below REPL,
+and the sink no longer moves z during the decay. In the RANGE toggle at tt
+(schematic) z still fell from 1.170 to 1.104 V, from the main OTA's own
+integration while HOLD droops, the amplitude undershot to 132 mV and came
+within 10% 278 us after the edge (300 us before the change). The latch had
+not re-armed by the end of the run, 300 us after the edge, although HOLD
+sat 15 mV below REPL: SET needs HOLD about that far below REPL, because its
+sinks are 1.5 times the REPL side diode. After a RANGE fall the sink can
+therefore stay disarmed at balance until the next large error.
