@@ -115,12 +115,13 @@ xmhx db IBIAS hysx VSS sg13_hv_nmos w=0.6u l=40u
 xmhr hysx RANGE hys VSS sg13_hv_nmos w=2u l=1u
 xmhs hys FAST VSS VSS sg13_hv_nmos w=4u l=1u
 
-* REPL side diode and SET sinks
+* REPL side diode and SET sinks. One sink a diode unit lets SET rise with
+* HOLD about 8 mV below REPL, so the latch re-arms after a RANGE fall; with
+* three sinks it needed 15 mV and stayed disarmed at balance.
 xmda1 da da VSS VSS sg13_hv_nmos w=1u l=4u
 xmda2 da da VSS VSS sg13_hv_nmos w=1u l=4u
 xmks1 SET da VSS VSS sg13_hv_nmos w=1u l=4u
 xmks2 SET da VSS VSS sg13_hv_nmos w=1u l=4u
-xmks3 SET da VSS VSS sg13_hv_nmos w=1u l=4u
 
 * REPL valid. Until the detector's bias arrives, the input pairs lift REPL
 * to within a few hundred mV of VDD, and HOLD < REPL then means nothing.

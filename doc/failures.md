@@ -496,5 +496,8 @@ integration while HOLD droops, the amplitude undershot to 132 mV and came
 within 10% 278 us after the edge (300 us before the change). The latch had
 not re-armed by the end of the run, 300 us after the edge, although HOLD
 sat 15 mV below REPL: SET needs HOLD about that far below REPL, because its
-sinks are 1.5 times the REPL side diode. After a RANGE fall the sink can
-therefore stay disarmed at balance until the next large error.
+sinks are 1.5 times the REPL side diode. With one SET sink a diode unit
+the latch re-armed 150 us after the edge, with HOLD 11 mV below REPL, and
+the toggle's figures did not change. The 150 mV and 500 mV loops at slow
+and at Rm 15 kOhm (tt) moved by 2 us at most, and at slow SET had fallen
+before VALID rose, so the faster latch gave no arming glitch.
