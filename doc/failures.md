@@ -501,3 +501,31 @@ the latch re-armed 150 us after the edge, with HOLD 11 mV below REPL, and
 the toggle's figures did not change. The 150 mV and 500 mV loops at slow
 and at Rm 15 kOhm (tt) moved by 2 us at most, and at slow SET had fallen
 before VALID rose, so the faster latch gave no arming glitch.
+
+## Fast path layout: DRIVE's filter MIM drawn at 30 um
+
+xcm (32 um square) was first placed as one unit. Magic's cap_cmim generator
+stops at 30 um, prints a warning and draws that, so the plate leads, placed
+for 32 um, met neither plate and LVS saw both plates on nets of their own.
+xcm is now 2 x 2 units of 16 um with the columns bridged as in Cint.
+
+## Fast path layout: z shorted to VSS through the sink's tie
+
+The substrate tie under the new sink group put its via 0.2 um inside the
+first device. With a dummy first this was harmless, but xmfo now leads the
+group, and the tie's drop to VSS met xmfo's drop to z, which LVS reported as
+z merged into VSS. The tie now starts 0.8 um further left, with its via
+clear of the group.
+
+## Fast path layout: kick pull-up far from a well tie
+
+xmkp (0.5/40) extends the first PMOS row past the comparator, and its far
+end stood more than 20 um from the nearest well tie (LU.a in the kit's deck).
+That row's tie now runs on under xmkp, inside the well step that holds it.
+
+## Fast path layout: TopMetal1 notch at xcm's top plate lead
+
+A 2 um TopMetal1 lead beside the array's own 1.64 um tab left a notch
+(TM1.b). At the tab's width it still did, because the via's 2 um pad stood
+only 1.3 um below the plate. The lead now continues the tab at 1.64 um, and
+the pad sits 2 um below the array's edge.
