@@ -487,22 +487,92 @@ still move by more than 10% of the step, so a shortened run cannot pass on
 a level it never reached. From `signoff sim signoff/crovane.toml step150
 step500` at each row's corner, extracted core.
 
-## Fast path repairs not yet in the circuit
+## Fast path: a DC reference does not free the sink at power-up
 
-A second fast path was designed on the schematic to mend the three limits of
-the first (the RANGE fall, the late arming at Rm 15 kOhm and the lack of
-hysteresis). It adds a pair on DRIVE's low-passed mean against VCM to the
-comparator, arms the latch about 5 us after HOLD first falls below REPL
-instead of 25 us, disarms it on a falling RANGE edge, and switches a fixed
-sink of 100 nA (150 mV range) or 50 nA (500 mV range) with hysteresis. On
-the schematic at tt it settles the 150 mV loop at Rm 15 kOhm in 443 us
-(637 us before), brings RANGE raised within 10% in 120 us (201 us) and RANGE
-lowered in 278 us (300 us), and reads 27.9% start-up overshoot on the
-500 mV range at Rm 15 kOhm (31.1%), still over the row's 25%. The DC pair
-alone could not free the sink at power-up, because the power-up excursion
-is held on HOLD, not on DRIVE, until the HOLD clamp releases it. The
-integrator gains 16 devices and two ports, and its layout is not drawn yet,
-so the circuit stays as it was and the rows it would move stay in
-signoff/pending. The runs were single-corner loop and events runs on the
-schematic, outside signoff's whole run; no extracted, mismatch or supply
-step run was made of it.
+The DC pair (DRIVE's low-passed mean against VCM) was first meant to let the
+sink act as soon as REPL was valid. In the 150 mV loop at Rm 15 kOhm (tt,
+schematic) HOLD still sat 1.27 V above REPL at 26 us and 60 mV above at
+40 us, while DRIVE's mean was already within 10 mV of VCM. The power-up
+excursion is held on HOLD, not on DRIVE, and the HOLD clamp takes about
+30 us to release it, so FAST was high from 16 to 54 us. The same run showed
+that coupling DISARM to VSS does not make the latch power up armed: DISARM
+still reached 2.8 V within the 1 us ramp, pulled up through the 5 nA pull-up
+and the kick device while their gates lagged VDD. The latch therefore still
+arms on HOLD's first fall below REPL, but with 80 nA instead of 20 nA, about
+5 us after the fall. In the next run it armed between 60 and 70 us, ahead of
+the amplitude's crossing of the setpoint at 79 us. With the 25 us filter
+DISARM had only reached 1.5 V when HOLD rose back over REPL.
+
+## Fast path: a mirrored sink that ran weak between its thresholds
+
+With hysteresis added to the sink that mirrored FAST's excess current 16
+times, the 150 mV loop at Rm 15 kOhm (tt, schematic) settled at 596 us.
+From 100 to 330 us HOLD - REPL sat at 7 to 9 mV, between the two
+thresholds, and the sink ran at about a tenth of its 120 nA while the
+amplitude stayed 12% over. The sink is now a fixed current switched by FAST
+and ARM, with FAST swinging nearly 2 V.
+
+## Fast path: hysteresis thresholds read from a ramp
+
+The comparator alone, on a HOLD ramp of 0.1 mV/us, read about 8 mV of
+hysteresis on the 150 mV range with no hysteresis current at all. FAST now
+swings nearly 2 V on a fraction of a nA of excess, and its slew lags the
+ramp by about 6 mV on the way down. A 1.25 nA hysteresis current on that
+range then put the turn-off point at -0.4 to 0.4 mV (slow to fast), so the
+150 mV range has none and the 500 mV range has 3 nA, which turns off at 7 to
+8 mV. Held at HOLD = REPL after a firing, FAST rests at 0.09 V at fast and
+the sink carries 40 pA (the previous sink carried 70 pA there). These runs
+were outside signoff.
+
+## Fast path: a fixed sink that overshot after RANGE was raised
+
+A 100 nA sink on both ranges cut the 150 mV loop's settling at Rm 15 kOhm to
+456 us (tt, schematic), but in the RANGE toggle at tt one firing on the
+500 mV range carried z from 1.217 to 1.110 V, 55 mV past its balance, and the
+amplitude fell to 404 mV. RANGE raised still took 201 us to come within
+10%. The plant gain is 3.3 times higher on the 500 mV range, so the sink
+there is now 50 nA. RANGE raised then reads 120 us and the 150 mV loop at
+Rm 15 kOhm 441 us.
+
+## RANGE lowered with the sink disarmed
+
+A falling RANGE edge now disarms the sink until HOLD first falls below REPL,
+and the sink no longer moves z during the decay. In the RANGE toggle at tt
+(schematic) z still fell from 1.170 to 1.104 V, from the main OTA's own
+integration while HOLD droops, the amplitude undershot to 132 mV and came
+within 10% 278 us after the edge (300 us before the change). The latch had
+not re-armed by the end of the run, 300 us after the edge, although HOLD
+sat 15 mV below REPL: SET needs HOLD about that far below REPL, because its
+sinks are 1.5 times the REPL side diode. With one SET sink a diode unit
+the latch re-armed 150 us after the edge, with HOLD 11 mV below REPL, and
+the toggle's figures did not change. The 150 mV and 500 mV loops at slow
+and at Rm 15 kOhm (tt) moved by 2 us at most, and at slow SET had fallen
+before VALID rose, so the faster latch gave no arming glitch.
+
+## Fast path layout: DRIVE's filter MIM drawn at 30 um
+
+xcm (32 um square) was first placed as one unit. Magic's cap_cmim generator
+stops at 30 um, prints a warning and draws that, so the plate leads, placed
+for 32 um, met neither plate and LVS saw both plates on nets of their own.
+xcm is now 2 x 2 units of 16 um with the columns bridged as in Cint.
+
+## Fast path layout: z shorted to VSS through the sink's tie
+
+The substrate tie under the new sink group put its via 0.2 um inside the
+first device. With a dummy first this was harmless, but xmfo now leads the
+group, and the tie's drop to VSS met xmfo's drop to z, which LVS reported as
+z merged into VSS. The tie now starts 0.8 um further left, with its via
+clear of the group.
+
+## Fast path layout: kick pull-up far from a well tie
+
+xmkp (0.5/40) extends the first PMOS row past the comparator, and its far
+end stood more than 20 um from the nearest well tie (LU.a in the kit's deck).
+That row's tie now runs on under xmkp, inside the well step that holds it.
+
+## Fast path layout: TopMetal1 notch at xcm's top plate lead
+
+A 2 um TopMetal1 lead beside the array's own 1.64 um tab left a notch
+(TM1.b). At the tab's width it still did, because the via's 2 um pad stood
+only 1.3 um below the plate. The lead now continues the tab at 1.64 um, and
+the pad sits 2 um below the array's edge.
