@@ -381,24 +381,33 @@ unless a row names another run.
      - After RANGE falls the armed sink integrates through the resonator's
        own decay and drives z past the shared balance.
      - RANGE lowered at its aim with no margin
-     - Open. A disarm on the falling RANGE edge is designed on the schematic
-       (278 us to come back, 300 us before) but its integrator layout is not
-       drawn yet.
+     - A falling RANGE edge couples into the arming latch and disarms it,
+       and SET, now one sink per diode unit, re-arms it once HOLD is about
+       10 mV below REPL. The main OTA still integrates z down by about 66 mV
+       during the decay, so RANGE lowered comes back in 278 us (schematic,
+       events at tt), against 300 us before.
      - make resonator-range, RANGE lowered
    * - R40
      - At Rm 15 kOhm the 150 mV amplitude passes the setpoint before the
        latch arms, so the loop settles at 607 to 637 us at tt.
      - Specification's 600 us at tt within the resonator range
-     - Open. A DC-referenced comparator does not free the sink at power-up,
-       because the excursion is held on HOLD; a latch that arms 5 us after
-       HOLD's first fall settles in 443 us on the schematic. Not drawn yet.
-     - settling_rm15_150 (pending); overshoot_rm15_500 (pending)
+     - The comparator takes DRIVE's low-passed mean against VCM out of its
+       decision. That alone does not free the sink at power-up, because the
+       excursion is held on HOLD until the HOLD clamp releases it, so the
+       latch still arms on HOLD's first fall below REPL, now about 5 us
+       after it instead of 25 us. The 150 mV loop at Rm 15 kOhm settles in
+       443 us (schematic, tt); overshoot_rm15_500 reads 27.9% on the
+       schematic, its second attempt, still over 25%.
+     - settling_rm15_150; overshoot_rm15_500 (pending)
    * - R41
      - The sink has no hysteresis, so RANGE raised takes 201 us against the
        150 us aim.
      - Plan target
-     - Open. A switched sink with hysteresis reads 120 us on the schematic.
-       Not drawn yet.
+     - The sink is a fixed current switched by FAST and ARM, 100 nA on the
+       150 mV range and 50 nA on the 500 mV range, where 3 nA of hysteresis
+       holds it on until HOLD - REPL is back to 7 or 8 mV. On the 150 mV
+       range FAST's own slew gives about 6 mV. RANGE raised comes within
+       10% in 120 us (schematic, events at tt).
      - make resonator-range, RANGE raised
    * - R42
      - The in-phase transimpedance peaks near 21.7 kOhm whatever the Rf
@@ -416,6 +425,7 @@ unless a row names another run.
      - A 0.6 V supply step at slow drops the settled 150 mV amplitude to
        about 50 mV for 210 us, because the detector reads DRIVE's DC jump.
      - Robustness on a supply that is not quiet
-     - Open. The DC-referenced comparator is designed but not drawn, and
-       make vstep still runs at tt only.
+     - Open. The comparator now takes DRIVE's mean against VCM, which
+       should keep the sink out of a supply step, but the step has not been
+       run with it, and make vstep still runs at tt only.
      - make vstep

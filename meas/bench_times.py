@@ -7,8 +7,9 @@ from meas import MeasureError, Parser, run_lines
 
 
 def run_seconds(folder):
-    """Seconds from a run's command file to the last write of its log."""
-    start, end = folder / "run.log.cmd", folder / "run.log"
+    """Seconds from a run's command file to the last write of its log (a deck's run, or a command bench's)."""
+    kind = "command" if (folder / "command.log.cmd").is_file() else "run"
+    start, end = folder / f"{kind}.log.cmd", folder / f"{kind}.log"
     for path in (start, end):
         if not path.is_file():
             raise MeasureError(f"{path}: no such file, so the run's time is unknown")

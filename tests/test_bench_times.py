@@ -5,10 +5,10 @@ import pytest
 from meas import bench_times
 
 
-def make_run(root, bench, case, seconds, start=1_000_000.0):
+def make_run(root, bench, case, seconds, start=1_000_000.0, kind="run"):
     folder = root / "spec" / bench / case
     folder.mkdir(parents=True)
-    for name, stamp in (("run.log.cmd", start), ("run.log", start + seconds)):
+    for name, stamp in ((f"{kind}.log.cmd", start), (f"{kind}.log", start + seconds)):
         path = folder / name
         path.write_text("")
         os.utime(path, (stamp, stamp))
@@ -18,7 +18,7 @@ def make_run(root, bench, case, seconds, start=1_000_000.0):
 def test_bench_times_sum_and_longest(tmp_path, capsys):
     make_run(tmp_path, "loop150", "tt", 300)
     make_run(tmp_path, "loop150", "slow", 500)
-    make_run(tmp_path, "bias", "tt", 2)
+    make_run(tmp_path, "bias", "tt", 2, kind="command")
     make_run(tmp_path, "setpoint", "tt_sample_1", 100)
     make_run(tmp_path, "setpoint", "tt_sample_2", 120)
     assert bench_times.bench_times(tmp_path) == [("loop150", 2, 800, 500), ("setpoint", 2, 220, 120),

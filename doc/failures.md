@@ -576,3 +576,16 @@ A 2 um TopMetal1 lead beside the array's own 1.64 um tab left a notch
 (TM1.b). At the tab's width it still did, because the via's 2 um pad stood
 only 1.3 um below the plate. The lead now continues the tab at 1.64 um, and
 the pad sits 2 um below the array's edge.
+
+## Rm 15 kOhm on the 150 mV range after the fast path repairs
+
+With the repaired fast path the 150 mV loop at Rm 15 kOhm settles in 443 us
+on the schematic, but on the extracted core (tt, `signoff sim
+signoff/crovane.toml loop150 --corner tt --at rm=15e3`) it enters the band
+at 606 us and has not held it for 100 us when the run ends at 700 us. The
+sink now acts early (VCTRL falls from 1.27 to 1.06 V by 200 us), but the
+balance at this Rm lies 8.4% over the setpoint, so the amplitude comes back
+up to 166 mV at 530 us and then creeps down along the band's edge while the
+main OTA alone moves VCTRL (1.06 to 1.00 V over 450 us). The systematic error
+at low Rm, not the fast path, is what holds the row now. The 500 mV loop in
+the same run settles in 392 us with 31.7% start-up overshoot.
