@@ -16,7 +16,7 @@ xdut vdd 0 ref range sense drive crovane
 .control
 set num_threads=1
 save v(drive) v(xdut.vctrl) i(vsup)
-tran 5n 250u 0 10n
+tran 5n 400u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(drive) v(xdut.vctrl) i(vsup)

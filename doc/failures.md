@@ -589,3 +589,21 @@ up to 166 mV at 530 us and then creeps down along the band's edge while the
 main OTA alone moves VCTRL (1.06 to 1.00 V over 450 us). The systematic error
 at low Rm, not the fast path, is what holds the row now. The 500 mV loop in
 the same run settles in 392 us with 31.7% start-up overshoot.
+
+## A setpoint sample whose first level had not settled
+
+In the CI run of the repaired fast path (commit 43ec1c9, extracted core),
+one of the 30 setpoint samples (sample 27) failed meas.balance: its current
+at the first level still moved by 0.9 nA across the window. The tone had
+been switched on at full level at t = 0, HOLD went far over REPL within
+15 us, the integrator's OTA saturated at about 44 nA, DRIVE fell from 142
+to 120 mV, and the first level was still recovering at 60 to 80 us. The
+other 29 samples read a sigma of 1.62%. The tone now rises over 20 us.
+
+## Model loops cut to 250 us
+
+The model bench's transistor loops were cut from 400 to 250 us for CI's
+time. With the first fast path the loops drifted by 0.13% at the end (tt,
+`signoff sim ... model --corner tt`), but in the CI run of the repaired fast
+path the 500 mV loop at tt still moved by 2.03% over its last 20 cycles, past
+the bench's 1% check. The loops are back at 400 us.

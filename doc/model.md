@@ -142,12 +142,11 @@ fundamental in the loop than on the stepped tone. With the present coupling
 the model reads 0.4 to 0.6% high on the 150 mV range at every corner, and
 on the 500 mV range 0.5% high at slow and 0.1 and 0.8% low at tt and fast.
 
-The bench took 5.3 to 5.8 minutes of wall time a corner in CI, with the
-other benches running beside it on the same 8 cores. In a run of its own at
-tt on the extracted core it took about 3.5 minutes of wall time and 6.3
-CPU-minutes. The two 400 us transistor loops take about 5 of those
-CPU-minutes. They run side by side, as do the two stepped-tone runs, and
-every ngspice run is single-threaded.
+Every ngspice run of the bench is single-threaded, and the bench runs them
+one at a time, because signoff already runs one bench a core. The transistor
+loops were cut to 250 us for CI's time, but with the repaired fast path the
+500 mV loop at tt still moved by 2.03% over its last 20 cycles at 250 us in
+CI's run, so they are back at 400 us, one after the other.
 
 ### The transient's own frequency error
 
