@@ -20,10 +20,7 @@ vinn inn 0 dc 0.7
 bhold hold 0 v = v(xdut.edge) - 0.3
 lhold hold out 1g
 
-* DRIVE's mean at VCM, as the servo holds it
-vvcm vcm 0 1.3
-
-xdut vdd 0 inp inn out vtia range ib vcm vcm crovane_integrator
+xdut vdd 0 inp inn out vtia range ib crovane_integrator
 
 .control
 set num_threads=1

@@ -30,7 +30,7 @@ vhold2 hold2 0 dc {vbal}
 rlink hold2 hold3 1m
 lhold hold3 out 1g
 
-xdut vdd 0 inp innpin out vtia rangeint ib_int vcm vcm crovane_integrator
+xdut vdd 0 inp innpin out vtia rangeint ib_int crovane_integrator
 * the triode gate's own wire load
 xw4 out 0 cparasitic c=20f
 

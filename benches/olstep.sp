@@ -15,7 +15,7 @@ rgen gen drive 1k
 cpd drive 0 2p
 
 xdetector vdd 0 drive vset range hold repl ib_det crovane_detector
-xintegrator vdd 0 repl hold vctrl vtia range ib_int drive vcm crovane_integrator
+xintegrator vdd 0 repl hold vctrl vtia range ib_int crovane_integrator
 
 * VCTRL's load is the TIA's triode gate; the TIA sits at its own DC point
 xtia vdd 0 sense tiaout tiaout vtia vctrl ib_tia crovane_tia

@@ -15,7 +15,7 @@ rdet ib_det 0 5meg
 * the fast path's arming latch has no definite state and the operating point fails.
 vrepl repl 0 0.7
 vhold hold 0 0.6
-xint vdd 0 repl hold intout vtia range ib_int vcm vcm crovane_integrator
+xint vdd 0 repl hold intout vtia range ib_int crovane_integrator
 
 * VCTRL from a bench source through the integrator's own source resistance
 vctl ctlsrc 0 1.0

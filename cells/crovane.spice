@@ -12,7 +12,7 @@ xservo VDD VSS DRIVE VCM BIAS IB_SERVO crovane_servo
 
 * amplitude loop
 xdetector VDD VSS DRIVE VSET RANGE HOLD REPL IB_DET crovane_detector
-xintegrator VDD VSS REPL HOLD VCTRL VTIA RANGE IB_INT DRIVE VCM crovane_integrator
+xintegrator VDD VSS REPL HOLD VCTRL VTIA RANGE IB_INT crovane_integrator
 
 * estimated wire loads
 xw1 SENSE VSS cparasitic c=60f

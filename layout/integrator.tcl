@@ -20,16 +20,14 @@ proc integrator::channel {index bottom ups downs {tie ""}} {
     return [expr {$top + 0.7}]
 }
 
-# Substrate and well ties of the channels, out to the right edge of the rows they serve (by
-# kind, or by channel where one reaches further), each with a via at the left end dropped to
-# its channel
+# Substrate and well ties of the channels, out to the right edge of the rows they serve,
+# each with a via at the left end dropped to its channel
 proc integrator::ties {rights} {
     variable ties
     variable left
     foreach item $ties {
         lassign $item index kind ytie
-        set right [dict get $rights [expr {[dict exists $rights $index] ? $index : $kind}]]
-        tie $kind [expr {$left - 1.3}] $ytie $right [expr {$ytie + 0.6}]
+        tie $kind [expr {$left - 1.3}] $ytie [dict get $rights $kind] [expr {$ytie + 0.6}]
         set x [expr {$left - 1.0}]
         set y [expr {$ytie + 0.3}]
         via $x $y 1 2 0.3
@@ -79,14 +77,14 @@ proc integrator::well {index net name} {
     return $box
 }
 
-# Substrate tie under a group of NMOS that stands in a row of wells, its via just left of the
-# first device and dropped to channel index, clear of that device's own drop
+# Substrate tie under a group of NMOS that stands in a row of wells, its via at the left end
+# dropped to channel index
 proc integrator::base {index first last} {
     set x0 [lindex [bounds $first] 0]
     set x1 [lindex [bounds $last] 2]
     set top [expr {[lindex [bounds $first] 1] - 0.3}]
-    tie p [expr {$x0 - 0.9}] [expr {$top - 0.6}] [expr {$x1 + 0.1}] $top
-    set x [expr {$x0 - 0.6}]
+    tie p [expr {$x0 - 0.1}] [expr {$top - 0.6}] [expr {$x1 + 0.1}] $top
+    set x [expr {$x0 + 0.2}]
     set y [expr {$top - 0.3}]
     via $x $y 1 2 0.3
     channel::drop $index VSS $x $y
@@ -116,47 +114,6 @@ proc integrator::strip {index name length segments x y first last} {
     return $box
 }
 
-# MIM of n by n units of side um with its bounding box at (x, y), both plates led down from
-# the first unit past its bottom edge to a Metal4 landing below it. A unit's Metal5
-# plate is 0.6 um wider each way than its MIM, its TopMetal1 0.2 um narrower. The generator
-# joins an array's units along y only, so the columns are bridged here as in Cint. Returns
-# the x of the top and bottom plate leads and the landing's y.
-proc integrator::mim {name side x y {n 1}} {
-    place $name cap_cmim [list w $side l $side nx $n ny $n] $x $y
-    if {$n == 1} {
-        lassign [terminal $name C1] xc yc
-    } else {
-        lassign [terminal $name C1_0] xc yc
-        set step [expr {[lindex [terminal $name C1_1] 0] - $xc}]
-        for {set row 0} {$row < $n} {incr row} {
-            for {set column 0} {$column < $n - 1} {incr column} {
-                set xb [expr {$xc + ($column + 0.5) * $step}]
-                set yb [expr {$yc + $row * $step}]
-                paint_box m5 [expr {$xb - 0.9}] [expr {$yb - 1}] [expr {$xb + 0.9}] [expr {$yb + 1}]
-                paint_box m6 [expr {$xb - 1.6}] [expr {$yb - 1}] [expr {$xb + 1.6}] [expr {$yb + 1}]
-            }
-        }
-    }
-    set edge [expr {$yc - $side / 2.0 - 0.6}]
-    set ytap [expr {$edge - 1.5}]
-    set xminus [expr {$xc + 2.5}]
-    if {$n == 1} {
-        set xplus [expr {$xc - 2.5}]
-        run m6 2 $xplus [expr {$edge + 0.8 + 0.3}] $xplus $ytap
-    } else {
-        # An array's tab already leaves the first unit below its edge, so the lead continues
-        # the tab at its width, and the via's wider pad stands 2 um down, or either leaves a
-        # TopMetal1 notch.
-        set ytap [expr {$edge - 2.0}]
-        set xplus $xc
-        run m6 1.64 $xplus [expr {$edge + 0.1}] $xplus $ytap
-    }
-    via $xplus $ytap 4 6
-    run m5 1 $xminus [expr {$edge + 0.3}] $xminus [expr {$ytap - 0.5}]
-    via $xminus $ytap 4 5
-    return [list $xplus $xminus $ytap]
-}
-
 proc draw_crovane_integrator {} {
     set nmos sg13_hv_nmos
     set pmos sg13_hv_pmos
@@ -166,7 +123,7 @@ proc draw_crovane_integrator {} {
     # Spine bank, one Metal4 column a net; z sits under Cint's first column
     set bank {}
     set x 1.0
-    foreach net {VSS VDD IBIAS pd d1 OUT s1 s2 tail INP INN RANGE VTIA FAST ARM db clamp_gate limit_gate EDGE z} {
+    foreach net {VSS VDD IBIAS pd d1 OUT s1 s2 tail INP INN RANGE VTIA FAST ARM clamp_gate limit_gate EDGE z} {
         dict set bank $net $x
         set x [expr {$x + 1.0}]
     }
@@ -180,26 +137,24 @@ proc draw_crovane_integrator {} {
     # Fast path comparator, in four rows under the mirror. Its nets that stay below the mirror
     # share the bank's columns of nets that start above it.
     set lower {}
-    foreach {net above} {da clamp_gate SET EDGE VALID tail DISARM s1} {
+    foreach {net above} {da clamp_gate db limit_gate SET EDGE VALID tail DISARM s1} {
         dict set lower $net [dict get $bank $above]
     }
 
-    # Trickle, DISARM pull-up, the latch's inverter PMOS and the RANGE fall detector
-    set y [integrator::channel -4 0 {} {VDD da DISARM ARM KICK RANGE} n]
+    # Trickle, DISARM pull-up and the latch's inverter PMOS
+    set y [integrator::channel -4 0 {} {VDD da DISARM ARM} n]
     set wellbottom [expr {$y - 2.4}]
     lassign [integrator::row -4 $left $y [list \
         [list xmtra $pmos {w 0.5 l 80 nf 1} 0.6 da VDD pd] \
         [list xmpu $pmos {w 1 l 40 nf 1} 0.6 DISARM VDD pd] \
-        [list xmip $pmos {w 0.5 l 4 nf 1} 0.3 ARM VDD DISARM] \
-        [list xmkd $pmos {w 2 l 0.4 nf 1} 0.6 DISARM VDD KICK] \
-        [list xmkp $pmos {w 0.5 l 40 nf 1} 0 KICK VDD VSS]]] - top
-    foreach name {xmtra xmip xmkd xmkp} {
+        [list xmip $pmos {w 0.5 l 4 nf 1} 0.3 ARM VDD DISARM]]] right4 top
+    foreach name {xmtra xmip} {
         integrator::widen $name
     }
 
     # Comparator pair as halves in one common-centroid row, A B C D D C B A between dummies,
     # then the tail. xmfc is the 10% wider REPL side device.
-    set y [integrator::channel -3 $top {pd DISARM KICK} {VDD ftail da db FAST SET VTIA VALID VSS} n]
+    set y [integrator::channel -3 $top {pd DISARM} {VDD ftail da db FAST SET VTIA VALID VSS} n]
     set half {w 2 l 10 nf 1}
     set wide {w 2.2 l 10 nf 1}
     lassign [integrator::row -3 $left $y [list \
@@ -214,14 +169,8 @@ proc draw_crovane_integrator {} {
         [list xmfa2 $pmos $half 0.3 da ftail INP] \
         [list xdf2 $pmos $half 0.6 VDD VDD ""] \
         [list xmft $pmos $half 0 ftail VDD pd]]] - top
-    set fright [expr {max([lindex [bounds xmft] 2], [lindex [bounds xmkd] 2])}]
+    set fright [expr {max([lindex [bounds xmft] 2], [lindex [bounds xmip] 2])}]
     paint_box nwell [expr {$left - 2.0}] $wellbottom [expr {$fright + 1.3}] $top
-
-    # The kick pull-up reaches past the comparator, under xmv's VTIA well, so the VDD well
-    # steps down to the first row there. The first row's well tie runs on under it, since
-    # its far end would otherwise stand more than 20 um from a tie (LU.a).
-    lassign [bounds xmkp] - - kx1 ky1
-    paint_box nwell [expr {$fright + 1.0}] $wellbottom [expr {$kx1 + 0.8}] $ky1
 
     # REPL valid PMOS in a VTIA well of its own, a substrate tie between it and the VDD well
     set space 3.4
@@ -234,58 +183,56 @@ proc draw_crovane_integrator {} {
     via $middle [expr {[lindex $vwell 1] + 0.3}] 1 2 0.3
     channel::drop -3 VSS $middle [expr {[lindex $vwell 1] + 0.3}]
 
-    # HOLD side diode and FAST sinks interleaved, each group centred, then the range switch.
-    # A dummy holds the second range sink's place, so both groups stay centred.
+    # HOLD side diode and FAST sinks interleaved, each group centred, then the range switch
     set y [integrator::channel -2 $top {INP INN pd} {VSS db FAST kfx} p]
     set items [list [list xdk1 $nmos $unit 1 VSS VSS ""]]
     foreach {name drain} {xmkf1 FAST xmdb1 db xmkf2 FAST xmkf6 kfx xmdb2 db xmkf3 FAST \
-        xmdb3 db xdk3 VSS xmkf4 FAST xmdb4 db xmkf5 FAST} {
-        if {$drain eq "VSS"} {
-            lappend items [list $name $nmos $unit 1 VSS VSS ""]
-        } else {
-            lappend items [list $name $nmos $unit 1 $drain VSS db]
-        }
+        xmdb3 db xmkf7 kfx xmkf4 FAST xmdb4 db xmkf5 FAST} {
+        lappend items [list $name $nmos $unit 1 $drain VSS db]
     }
     lappend items [list xdk2 $nmos $unit 1 VSS VSS ""]
     lappend items [list xmkfs $nmos {w 2 l 1 nf 1} 1 FAST kfx RANGE]
     lassign [integrator::row -2 $left $y $items] - top
 
-    # REPL side diodes and SET sinks as A B B A, the valid sink, the arming latch and the
-    # hysteresis on the 500 mV range
-    set y [integrator::channel -1 $top {db RANGE} {VSS da SET VALID DISARM sn1 sn2 ARM FAST hysx hys} p]
+    # REPL side diode among its SET sinks, the valid sink and the arming latch.
+    set y [integrator::channel -1 $top {db RANGE} {VSS da SET VALID DISARM sn1 sn2 ARM FAST} p]
     set short {w 1 l 4 nf 1}
     lassign [integrator::row -1 $left $y [list \
         [list xdd1 $nmos $short 1 VSS VSS ""] \
         [list xmks1 $nmos $short 1 SET VSS da] \
         [list xmda1 $nmos $short 1 da VSS da] \
-        [list xmda2 $nmos $short 1 da VSS da] \
         [list xmks2 $nmos $short 1 SET VSS da] \
+        [list xmda2 $nmos $short 1 da VSS da] \
+        [list xmks3 $nmos $short 1 SET VSS da] \
         [list xdd2 $nmos $short 2 VSS VSS ""] \
         [list xmvs $nmos {w 1 l 20 nf 1} 2 VALID VSS IBIAS] \
         [list xml1 $nmos {w 1 l 2 nf 1} 1 DISARM sn1 SET] \
         [list xml2 $nmos {w 1 l 2 nf 1} 1 sn1 sn2 VALID] \
-        [list xml3 $nmos {w 2 l 5 nf 1} 2 sn2 VSS IBIAS] \
+        [list xml3 $nmos {w 2 l 20 nf 1} 2 sn2 VSS IBIAS] \
         [list xmin $nmos {w 2 l 1 nf 1} 1 ARM VSS DISARM] \
         [list xmfbk $nmos {w 1 l 2 nf 1} 2 DISARM VSS ARM] \
-        [list xmhs $nmos {w 4 l 1 nf 1} 1 hys VSS FAST] \
-        [list xmhr $nmos {w 2 l 1 nf 1} 1 hysx hys RANGE] \
-        [list xmhx $nmos {w 0.6 l 40 nf 1} 0 hysx db IBIAS]]] - top
-    integrator::widen xmhx
-    set kright [expr {max([lindex [bounds xmhx] 2], [lindex [bounds xmkfs] 2])}]
-    integrator::ties [dict create p [expr {$kright + 1.0}] n [expr {$fright + 0.3}] -4 [expr {$kx1 + 0.1}]]
+        [list xmfz $nmos {w 0.5 l 60 nf 1} 0 FAST VSS IBIAS]]] - top
+    integrator::widen xmfz
+    set kright [expr {max([lindex [bounds xmfz] 2], [lindex [bounds xmkfs] 2])}]
+    integrator::ties [dict create p [expr {$kright + 1.0}] n [expr {$fright + 0.3}]]
     set integrator::ties {}
 
-    # DISARM's and KICK's 10 um MIMs over the kick pull-up, top plates on DISARM and KICK,
-    # bottom plates on VDD and RANGE
-    lassign [integrator::mim xcd 10 [expr {$fright + 4.0}] 5.5] xplus xminus ytap
+    # DISARM's 10 um MIM right of the trickle row, top plate on DISARM and bottom plate on VDD.
+    # A unit's Metal5 plate is 0.6 um wider each way than its MIM, its TopMetal1 0.2 um narrower.
+    place xcd cap_cmim {w 10 l 10} [expr {$right4 + 3.0}] 5.5
+    lassign [terminal xcd C1] xc yc
+    set ytap [expr {$yc - 5.6 - 1.5}]
+    set xplus [expr {$xc - 2.5}]
+    set xminus [expr {$xc + 2.5}]
+    run m6 2 $xplus [expr {$yc - 4.8 + 0.3}] $xplus $ytap
+    via $xplus $ytap 4 6
+    run m5 1 $xminus [expr {$yc - 5.6 + 0.3}] $xminus [expr {$ytap - 0.5}]
+    via $xminus $ytap 4 5
     channel::spine DISARM $xplus {-4} $ytap
     channel::spine VDD $xminus {-4} $ytap
-    lassign [integrator::mim xck 10 [expr {$fright + 17.0}] 5.5] xplus xminus ytap
-    channel::spine KICK $xplus {-4 -3} $ytap
-    channel::spine RANGE $xminus {-4} $ytap
 
     # Mirror xm3/xm4, two rows of A B and B A between dummies
-    set y [integrator::channel 0 $top {da SET VALID IBIAS DISARM ARM FAST RANGE} {VSS d1 OUT} p]
+    set y [integrator::channel 0 $top {da SET VALID IBIAS DISARM ARM} {VSS d1 OUT} p]
     lassign [integrator::row 0 $left $y [list \
         [list xdm1 $nmos $mirror 1 VSS VSS ""] \
         [list xm3a $nmos $mirror 1 d1 VSS d1] \
@@ -322,25 +269,16 @@ proc draw_crovane_integrator {} {
         [list xm1b $pmos $pair 0.3 d1 s1 INP] \
         [list xdp2 $pmos $pair 0.3 VDD VDD ""]]] right top
 
-    # Tail mirror, degeneration switches, the fast path's DC pair as A B B A between dummies
-    # with its tail, and the RANGE inverter's PMOS
-    set y [integrator::channel 4 $top {INP INN} {VDD pd tail s1 s2 FAST db mtail range_b} n]
+    # Tail mirror and degeneration switches
+    set y [integrator::channel 4 $top {INP INN} {VDD pd tail s1 s2} n]
     lassign [integrator::row 4 $left $y [list \
         [list xdq1 $pmos $unit 0.3 VDD VDD ""] \
         [list xmpd $pmos $unit 0.3 pd VDD pd] \
         [list xmt $pmos $unit 0.3 tail VDD pd] \
         [list xdq2 $pmos $unit 2.0 VDD VDD ""] \
         [list xms1 $pmos {w 2 l 0.4 nf 1} 0.3 tail s1 RANGE] \
-        [list xms2 $pmos {w 2 l 0.4 nf 1} 2.0 tail s2 RANGE] \
-        [list xdr1 $pmos $unit 0.3 VDD VDD ""] \
-        [list xmfm1 $pmos {w 2.5 l 10 nf 1} 0.3 FAST mtail mean] \
-        [list xmfn1 $pmos $unit 0.3 db mtail VCM] \
-        [list xmfn2 $pmos $unit 0.3 db mtail VCM] \
-        [list xmfm2 $pmos {w 2.5 l 10 nf 1} 0.3 FAST mtail mean] \
-        [list xdr2 $pmos $unit 0.3 VDD VDD ""] \
-        [list xmmt $pmos {w 1 l 10 nf 1} 0.6 mtail VDD pd] \
-        [list xmri $pmos {w 1 l 2 nf 1} 0 range_b VDD RANGE]]] - top
-    set pright [expr {max([lindex [bounds xdp2] 2], [lindex [bounds xmri] 2])}]
+        [list xms2 $pmos {w 2 l 0.4 nf 1} 0.3 tail s2 RANGE]]] - top
+    set pright [expr {max([lindex [bounds xdp2] 2], [lindex [bounds xms2] 2])}]
     paint_box nwell [expr {$left - 2.0}] $wellbottom [expr {$pright + 1.3}] $top
     integrator::ties [dict create p [expr {$nright + 1.0}] n [expr {$pright + 0.3}]]
 
@@ -349,7 +287,8 @@ proc draw_crovane_integrator {} {
     # stand 3.4 um apart with a substrate tie between, since the kit's deck reads them as
     # one net through the channels and misses NW.b1.
     set small {w 0.4 l 2 nf 1}
-    set y [integrator::channel 5 $top {pd RANGE mean VCM} {EDGE VTIA clamp_gate limit_gate OUT z VSS FAST fo1 fo2 fo3 range_b}]
+    set fine {w 0.5 l 2 nf 1}
+    set y [integrator::channel 5 $top {pd RANGE} {EDGE VTIA clamp_gate limit_gate OUT z VSS FAST fo1}]
     set y [expr {$y + 2.2}]
     set x [expr {$left + 1.0}]
 
@@ -376,12 +315,9 @@ proc draw_crovane_integrator {} {
     via $xvtia $ysource 2 3 0.3
     channel::drop 5 VTIA $xvtia $ysource
 
-    # The four small devices, then a substrate tie between every two wells. The fast sink onto
-    # z follows in the same row to keep z's track short: the FAST and ARM switches, the
-    # 150 mV range switch, the two 50 nA sinks side by side between dummies and the RANGE
-    # inverter's NMOS, over a substrate tie of their own.
-    set sink {w 2.5 l 10 nf 1}
-    set switch {w 2 l 1 nf 1}
+    # The four small devices, then a substrate tie between every two wells. The fast mirror
+    # onto z follows in the same row to keep z's track short: xmfo is 16 fingers of xmfdi's
+    # 0.5 um, split in two about it between dummies, over a substrate tie of its own.
     set wells [list [bounds xme]]
     set x [expr {[lindex $wells 0 2] + $space + 0.8}]
     lassign [integrator::row 5 $x $y [list \
@@ -389,15 +325,16 @@ proc draw_crovane_integrator {} {
         [list xmzd $pmos $small [expr {$space + 1.6}] limit_gate EDGE limit_gate] \
         [list xmcl $pmos $small [expr {$space + 1.6}] VSS OUT clamp_gate] \
         [list xmzc $pmos {w 1.3 l 2 nf 1} [expr {$space + 0.8}] VSS z limit_gate] \
-        [list xmfo $nmos $switch 0.6 z fo1 FAST] \
-        [list xmfs $nmos $switch 0.6 fo2 fo1 ARM] \
-        [list xmfr $nmos $switch 1.0 fo2 fo3 range_b] \
-        [list xdz1 $nmos $sink 0.6 VSS VSS ""] \
-        [list xmfi $nmos $sink 0.6 fo2 VSS IBIAS] \
-        [list xmfj $nmos $sink 0.6 fo3 VSS IBIAS] \
-        [list xdz2 $nmos $sink 1.0 VSS VSS ""] \
-        [list xmrn $nmos {w 1 l 2 nf 1} 0 range_b VSS RANGE]]] - top
-    integrator::base 5 xmfo xmrn
+        [list xdz1 $nmos $fine 0.6 VSS VSS ""] \
+        [list xmfoa $nmos {w 0.5 l 2 nf 8} 0.6 z fo1 FAST] \
+        [list xmfdi $nmos $fine 0.6 FAST VSS FAST] \
+        [list xmfob $nmos {w 0.5 l 2 nf 8} 0.6 z fo1 FAST] \
+        [list xdz2 $nmos $fine 1.0 VSS VSS ""] \
+        [list xmfs $nmos {w 2 l 1 nf 1} 0 fo1 VSS ARM]]] - top
+    integrator::base 5 xdz1 xmfs
+    foreach name {xdz1 xmfdi xdz2} {
+        integrator::widen $name
+    }
     foreach {name net} {xmcd EDGE xmzd EDGE xmcl OUT xmzc z} {
         lappend wells [integrator::well 5 $net $name]
     }
@@ -413,19 +350,10 @@ proc draw_crovane_integrator {} {
     }
     set top [tcl::mathfunc::max $top {*}[lmap well $wells {lindex $well 3}]]
 
-    # DRIVE's filter MIM, 2 x 2 units of 16 um (the generator stops at 30 um), over the right
-    # end of the DC pair and the sinks. The top plate takes mean, and the bottom plate on VSS
-    # shields it from the rows below.
-    lassign [bounds xmri] - yrow xright
-    lassign [integrator::mim xcm 16 [expr {$xright - 36.0}] $yrow 2] xplus xminus ytap
-    channel::spine mean $xplus {5 6} $ytap
-    channel::spine VSS $xminus {5} $ytap
-    channel::spine range_b [expr {$xright + 1.0}] {4 5 6}
-
     # Cint, 16 units of 25 um, placed with its first column over the z spine. The top plate
     # takes z, the high-impedance node, so the bottom plate on EDGE (a diode node) shields
     # it from the substrate.
-    set y [integrator::channel 6 $top {EDGE clamp_gate limit_gate FAST ARM range_b IBIAS RANGE} {tail s1 s2 OUT z DRIVE mean}]
+    set y [integrator::channel 6 $top {EDGE clamp_gate limit_gate FAST ARM} {tail s1 s2 OUT z}]
     set ycap [expr {$y + 5.0}]
     set xz [dict get $bank z]
     place xcint cap_cmim {w 25 l 25 nx 4 ny 4} $xz $ycap
@@ -447,8 +375,7 @@ proc draw_crovane_integrator {} {
     set x [expr {[lindex [bounds xcint] 2] + 4.0}]
     lassign [integrator::strip 6 xrd1 102.05 14 $x [expr {$y + 0.5}] s1 tail] - - x
     lassign [integrator::strip 6 xrd2 102.05 14 [expr {$x + 2.0}] [expr {$y + 0.5}] tail s2] - - x
-    lassign [integrator::strip 6 xrz 100.135 22 [expr {$x + 2.0}] [expr {$y + 0.5}] OUT z] - - x
-    integrator::strip 6 xrm 104.91 14 [expr {$x + 2.0}] [expr {$y + 0.5}] DRIVE mean
+    integrator::strip 6 xrz 100.135 22 [expr {$x + 2.0}] [expr {$y + 0.5}] OUT z
 
     # Plates down to their spines
     set ybottom [lindex [bounds xcint] 1]
@@ -460,16 +387,15 @@ proc draw_crovane_integrator {} {
         via $xz [expr {$ybottom - 4.0}] 4 6
     }
 
-    # Fill kept off every matched row, the replica, the MIMs and the rhigh strips, and off the
-    # routes of z, EDGE, OUT (VCTRL) and mean
+    # Fill kept off every matched row, the replica, both MIMs and the rhigh strips, and off the
+    # routes of z, EDGE and OUT (VCTRL)
     nofill_over xdm1 xm3a xm4a xdm2 xdm3 xm4b xm3b xdm4 \
         xdb1 xmn2 xmb1 xmb2 xmn1 xmb3 xmzb xmb4 xmb5 xmn3 xdb2 \
-        xdp1 xm1a xm2a xm2b xm1b xdp2 xdq1 xmpd xmt xdq2 xme xcint xrd1 xrd2 xrz xrm \
-        xdr1 xmfm1 xmfn1 xmfn2 xmfm2 xdr2 xmmt \
+        xdp1 xm1a xm2a xm2b xm1b xdp2 xdq1 xmpd xmt xdq2 xme xcint xrd1 xrd2 xrz \
         xdf1 xmfa1 xmfb1 xmfc1 xmfd1 xmfd2 xmfc2 xmfb2 xmfa2 xdf2 xmft \
-        xdk1 xmkf1 xmdb1 xmkf2 xmkf6 xmdb2 xmkf3 xmdb3 xdk3 xmkf4 xmdb4 xmkf5 xdk2 \
-        xdd1 xmks1 xmda1 xmda2 xmks2 xdd2 xdz1 xmfi xmfj xdz2 xcd xck xcm
-    channel::quiet {z EDGE OUT mean}
+        xdk1 xmkf1 xmdb1 xmkf2 xmkf6 xmdb2 xmkf3 xmdb3 xmkf7 xmkf4 xmdb4 xmkf5 xdk2 \
+        xdd1 xmks1 xmda1 xmks2 xmda2 xmks3 xdd2 xdz1 xmfoa xmfdi xmfob xdz2 xmfs xcd
+    channel::quiet {z EDGE OUT}
 
     # Spines, and the port tracks carried out to the left edge
     dict for {net x} $bank {
@@ -481,7 +407,7 @@ proc draw_crovane_integrator {} {
     dict for {net x} $lower {
         channel::spine $net $x
     }
-    foreach {net index} {INP 4 INN 4 RANGE 5 VTIA 5 VCM 5 DRIVE 6} {
+    foreach {net index} {INP 4 INN 4 RANGE 5 VTIA 5} {
         channel::extend $index $net 0.5
     }
     set spines [channel::wire]
@@ -490,7 +416,7 @@ proc draw_crovane_integrator {} {
     foreach net {VSS VDD IBIAS OUT} {
         pin $net m4 [dict get $bank $net] [lindex [dict get $spines $net] 2]
     }
-    foreach {net index} {INP 4 INN 4 RANGE 5 VTIA 5 VCM 5 DRIVE 6} {
+    foreach {net index} {INP 4 INN 4 RANGE 5 VTIA 5} {
         pin $net m3 0.5 [channel::track $index $net]
     }
     foreach net {pd d1 s1 s2 tail clamp_gate limit_gate EDGE z FAST ARM da db SET VALID DISARM} {

@@ -607,3 +607,20 @@ time. With the first fast path the loops drifted by 0.13% at the end (tt,
 `signoff sim ... model --corner tt`), but in the CI run of the repaired fast
 path the 500 mV loop at tt still moved by 2.03% over its last 20 cycles, past
 the bench's 1% check. The loops are back at 400 us.
+
+## Repaired fast path taken out again
+
+CI's run of commit 43ec1c9, with the repaired fast path and its redrawn
+integrator, passed every row outside the pending list but three, and each of
+the three came from a bench's start rather than from the regulated loop.
+The 500 mV setpoint step at fast read 29.8%, and still 25.6% with its steps
+moved to 400 and 650 us (`signoff sim signoff/crovane.toml step500 --corner
+fast`): the step bench's kicked start fires the faster-arming sink, the
+amplitude falls to 350 mV and is still recovering at the first step. In the
+setpoint bench, samples 13, 21 and 27 failed the settling check with a tone
+ramped in over 20 us. The 500 mV model loop at tt had not settled in 250 us.
+There was no time left in the session to mend the step benches' start and
+to run CI again, so the circuit is back at the first fast path, and the
+repaired integrator with its layout (SIGNOFF PASS on its own configuration)
+stays in the history (the merge b6d7a80 and the revert that follows it) for the next attempt. The thermal start at slow
+on the 500 mV range also read 537 us with it, against 450 us before.

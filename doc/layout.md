@@ -44,7 +44,7 @@ that block alone.
 | crovane_tia | 9,890 | 220 fF | op-amp phase margin, TIA alone | layout_tia.png |
 | crovane_detector | 15,593 | 495 fF | HOLD less REPL at the setpoint | layout_detector.png |
 | crovane_servo | 41,717 | 1,112 fF | preset loop phase margin | layout_servo.png |
-| crovane_integrator | 55,523 | 2,425 fF | unity-gain frequency gm / 2 pi Cint | layout_integrator.png |
+| crovane_integrator | 49,395 | 2,079 fF | unity-gain frequency gm / 2 pi Cint | layout_integrator.png |
 
 Areas and wiring (the sum of the capacitors in the extracted netlist) are
 from each block's own `signoff run`. The figures of the rows are in the README.
@@ -82,9 +82,9 @@ well of another net.
 ## Fill exclusion
 
 Fill is kept off the matched devices, the resistor and MIM arrays and the
-high-impedance routes: HOLD and REPL in the detector, z, EDGE, OUT (VCTRL)
-and DRIVE's filtered mean in the integrator, and IN and VCTRL in the TIA. In
-the servo every matched row, resistor and capacitor is covered. The scripts list the boxes (`nofill_over`
+high-impedance routes: HOLD and REPL in the detector, z, EDGE and OUT (VCTRL)
+in the integrator, and IN and VCTRL in the TIA. In the servo every matched row,
+resistor and capacitor is covered. The scripts list the boxes (`nofill_over`
 for instances, `shielded` or `channel::quiet` for routes, each 1 um past the
 shape), and `fix_gds.py` puts their union, clipped to the block, on every
 nofill layer of the kit: Activ (1/23), GatPoly (5/23), Metal1 to Metal5 (8/23,
@@ -95,7 +95,7 @@ nofill layer of the kit: Activ (1/23), GatPoly (5/23), Metal1 to Metal5 (8/23,
 | crovane_tia | 6,541 | 66% |
 | crovane_detector | 6,368 | 41% |
 | crovane_servo | 25,621 | 61% |
-| crovane_integrator | 29,420 | 53% |
+| crovane_integrator | 25,732 | 52% |
 
 The fill exclusion is in the chip views only. With the nofill layers in the
 GDS that signoff extracts, Magic lost about half the wiring capacitance (the
@@ -195,7 +195,7 @@ The input pair is xm1a xm2a xm2b xm1b (4 um each) between dummies, and the
 mirror is a 2 x 2 common centroid (xm3a xm4a over xm4b xm3b) with dummies.
 The bias row is a dummy, xmn2, xmb1, xmb2, xmn1, xmb3, xmzb, xmb4, xmb5, xmn3
 and a dummy, then xmcb, and the tail mirror is a dummy, xmpd, xmt and a
-dummy, followed in the same row by the degeneration switches.
+dummy.
 
 Five of the PMOS whose body is not VDD (xme, xmcd, xmzd, xmcl and xmzc) sit
 in one row, each in an NWell of its own. The wells stand 3.4 um apart with a
@@ -206,62 +206,44 @@ strips leave on Metal3 across the fingers, since a Metal2 drop along a strip
 would pass the gate pads closer than 0.21 um. The other four have a tie strip
 under them.
 
-The fast path's switched sink onto z continues that row, so z's track in the
-channel below grows only by a few microns. From the left it holds the FAST and
-ARM switches xmfo and xmfs, the 150 mV range switch xmfr, the two 50 nA sinks
-xmfi and xmfj side by side between dummies, and the NMOS of the RANGE inverter
-(xmrn), with a substrate tie under the group. The tie's via stands just left of
-xmfo, because under the first device it would meet xmfo's drop to z.
+The fast path's mirror onto z continues that row, so z's track in the channel
+below grows only by the mirror's own length. xmfo is drawn as 16 fingers of
+0.5 um, the size of its diode xmfdi, in two halves of eight on either side of
+xmfdi and between dummies, with the ARM switch xmfs at the end and a
+substrate tie under the group. LVS merges the halves back to w=8u.
 
 The rest of the fast path lies in four rows under the mirror, each over a
 channel of its own. From the top, they are:
 
 | Row | Devices, left to right |
 |---|---|
-| NMOS, 1/4, latch and hysteresis | dummy, xmks1, xmda1, xmda2, xmks2, dummy, xmvs, xml1 to xml3, xmin, xmfbk, xmhs, xmhr, xmhx |
-| NMOS, 2/10 | dummy, xmkf1, xmdb1, xmkf2, xmkf6, xmdb2, xmkf3, xmdb3, dummy, xmkf4, xmdb4, xmkf5, dummy, xmkfs |
+| NMOS, 1/4 and latch | dummy, xmks1, xmda1, xmks2, xmda2, xmks3, dummy, xmvs, xml1 to xml3, xmin, xmfbk, xmfz |
+| NMOS, 2/10 | dummy, xmkf1, xmdb1, xmkf2, xmkf6, xmdb2, xmkf3, xmdb3, xmkf7, xmkf4, xmdb4, xmkf5, dummy, xmkfs |
 | PMOS, comparator | dummy, xmfa, xmfb, xmfc, xmfd, xmfd, xmfc, xmfb, xmfa, dummy, xmft, then xmv |
-| PMOS, long devices | xmtra, xmpu, xmip, xmkd, xmkp, under the capacitors xcd and xck |
+| PMOS, long devices | xmtra, xmpu, xmip, then the DISARM capacitor xcd |
 
 The comparator pair is one common-centroid row, each device split into two
-halves (2 um, and 2.2 um for xmfc). The four HOLD side diodes and the five
-FAST sinks interleave so that each group is centred on the middle of its row.
-A dummy stands in the place mirroring xmkf6, so that both groups stay
-centred. The two REPL side diodes and their two SET sinks are drawn as xmks1,
-xmda1, xmda2, xmks2. The two PMOS rows share one VDD well. xmv, whose body is
-on VTIA, stands in an NWell of its own 3.4 um to the right of it, with a
+halves (2 um, and 2.2 um for xmfc). The four HOLD side diodes, the five FAST
+sinks and the two range sinks interleave so that each group is centred on
+the middle of its row, and the REPL side diodes sit among their three SET
+sinks in the same way. The two PMOS rows share one VDD well. xmv, whose body
+is on VTIA, stands in an NWell of its own 3.4 um to the right of it, with a
 substrate tie between. The schematic's latch devices xms1 to xms3 are drawn
 as xml1 to xml3, because the degeneration switches already hold those
 names. LVS matches by connection, so only the drawing is affected.
 
-The kick pull-up xmkp reaches past the comparator row, below xmv's VTIA
-well, so the VDD well steps down to the first row there and the row's well
-tie runs on under it. The two 10 um MIMs sit over xmkp, xcd with its top
-plate on DISARM and its bottom plate on VDD, and xck with its top plate on
-KICK and its bottom plate on RANGE. The nets that stay below the mirror (da,
-SET, VALID and DISARM) share the spine columns of clamp_gate, EDGE, tail and
-s1, which only start above it. INP, INN, RANGE, VTIA, FAST, ARM and db get
-columns of their own, db because the DC pair drains into it above the
-mirror.
-
-The DC pair continues the tail mirror's row, in the VDD well of the input
-pair. It is drawn as xmfm1, xmfn1, xmfn2, xmfm2 between dummies, in halves
-of 2.5 um (xmfm) and 2 um (xmfn), followed by its tail xmmt and the RANGE
-inverter's PMOS xmri. DRIVE's filter capacitor xcm stands over the right end
-of that row and of the sink row above. The generator draws no MIM over
-30 um, so xcm is 2 x 2 units of 16 um, exactly 1,024 um2, with its top plate
-on mean and its bottom plate on VSS, which shields mean from the rows below.
-mean and range_b reach their channels on short Metal4 spines of their own
-at xcm. DRIVE and VCM are labelled on Metal3 at the left end of their
-tracks, as INP, INN, RANGE and VTIA are.
+The 10 um MIM xcd sits right of the long PMOS, with its top plate on DISARM
+and its bottom plate on VDD. The nets that stay below the mirror (da, db,
+SET, VALID and DISARM) share the spine columns of clamp_gate, limit_gate,
+EDGE, tail and s1, which only start above it. INP, INN, RANGE, VTIA, FAST
+and ARM get columns of their own, so the bank is six columns wider.
 
 Cint is 16 units of 25 um, exactly 10,000 um2, with its top plate on z and
 the bottom plate, which shields it from the substrate, on EDGE. The rhigh
 resistors are drawn as series strips. Each extra strip adds a head of about
 317 Ohm in the kit's model, equal to 0.098 um of strip at tt, so each strip
-is drawn that much shorter: xrd1 and xrd2 are 14 strips of 102.05 um, xrz
-is 22 strips of 100.135 um, and DRIVE's filter resistor xrm, right of xrz,
-is 14 strips of 104.91 um. xrd1 and xrd2 sit side by side in the same
+is drawn that much shorter: xrd1 and xrd2 are 14 strips of 102.05 um, and
+xrz is 22 strips of 100.135 um. xrd1 and xrd2 sit side by side in the same
 orientation.
 
 The integrator-alone bench (`benches/integrator_alone.sp`) measures the
