@@ -1,6 +1,6 @@
 * Crovane 150 mV setpoint as the integrator's balance, one mismatch sample a run
 .include ../cells/crovane.spice
-.param fs=1.00116meg vbal=1.204 gain=1.11 alow=0.1455 ahigh=0.1545 tramp=20u tswitch=100u tstop=150u
+.param fs=1.00116meg vbal=1.204 gain=1.11 alow=0.1455 ahigh=0.1545 tswitch=80u tstop=120u
 .csparam tstop={tstop}
 
 * supply and reference settled; RANGE low
@@ -14,11 +14,9 @@ rrange range 0 1k
 * is Rm alone, so a bench tone behind Rm stands for DRIVE there, and DRIVE
 * carries an Rm of its own to ground. Each Rm is in series with an LC tuned to
 * fs at a Q of 10, so the branches pass the fundamental only and keep SENSE's
-* DC. The tone rises to alow over tramp and steps to ahigh at tswitch, both
-* scaled by gain, the drive's gain at vbal. Switched on at once, the tone
-* drove HOLD far over REPL in one of 30 samples, the OTA's output saturated
-* at about 44 nA, and the first level had not recovered by its window.
-vlevel level 0 pwl(0 0 {tramp} {alow/gain} {tswitch} {alow/gain} {tswitch+1u} {ahigh/gain})
+* DC. The tone steps from alow to ahigh at tswitch, both scaled by gain, the
+* drive's gain at vbal.
+vlevel level 0 pwl(0 {alow/gain} {tswitch} {alow/gain} {tswitch+1u} {ahigh/gain})
 btone tone 0 v = v(level)*sin(2*pi*fs*time)
 rm tone tone1 40k
 lm tone1 tone2 63.59m

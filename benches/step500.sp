@@ -1,7 +1,7 @@
 * Crovane 500 mV loop: setpoint stepped up and back by about 4% after settling
 .include ../cells/crovane.spice
 .include resonator.spice
-.param vbal=1.231 tup=300u tdown=550u tstop=800u
+.param vbal=1.175 tup=300u tdown=550u tstop=800u
 .csparam tstop={tstop}
 
 vsup vsrc 0 {vdd}

@@ -370,44 +370,40 @@ unless a row names another run.
      - CI fails on a slower machine; 30-minute aim missed
      - The setpoint and supply benches read the settled amplitude as the
        integrator's balance, from its current at two drive levels with the
-       loop opened at the resonator (120 and 4 x 150 us, against 400 and
+       loop opened at the resonator (150 and 4 x 150 us, against 400 and
        4 x 400 us). Loop runs end at 700 us and meas.loop counts a run as
        settled only with 100 us of held band. The model bench runs one
-       ngspice at a time and its transistor loops for 250 us. The step runs
-       stay at 800 us, because steps at 120 and 200 us came before the start
-       had settled (doc/failures.md).
+       ngspice at a time. The step runs stay at 800 us, because steps at
+       120 and 200 us came before the start had settled, and the model's
+       loops at 400 us, because 250 us did not settle (doc/failures.md).
+       CI's run of commit 43ec1c9 took 4,288 s on one of the slower
+       machines, so the aim is still missed. Open.
      - CI wall time and the bench time table in the README
    * - R39
      - After RANGE falls the armed sink integrates through the resonator's
        own decay and drives z past the shared balance.
      - RANGE lowered at its aim with no margin
-     - A falling RANGE edge couples into the arming latch and disarms it,
-       and SET, now one sink per diode unit, re-arms it once HOLD is about
-       10 mV below REPL. The main OTA still integrates z down by about 66 mV
-       during the decay, so RANGE lowered comes back in 278 us (schematic,
-       events at tt), against 300 us before.
+     - Open. A disarm on the falling RANGE edge was designed and
+       drawn (278 us to come back on the schematic, 300 us before), but the
+       repaired fast path was taken out again after CI's run of 43ec1c9
+       (doc/failures.md).
      - make resonator-range, RANGE lowered
    * - R40
      - At Rm 15 kOhm the 150 mV amplitude passes the setpoint before the
        latch arms, so the loop settles at 607 to 637 us at tt.
      - Specification's 600 us at tt within the resonator range
-     - The comparator takes DRIVE's low-passed mean against VCM out of its
-       decision. That alone does not free the sink at power-up, because the
-       excursion is held on HOLD until the HOLD clamp releases it, so the
-       latch still arms on HOLD's first fall below REPL, now about 5 us
-       after it instead of 25 us. The 150 mV loop at Rm 15 kOhm settles in
-       443 us (schematic, tt); overshoot_rm15_500 reads 27.9% on the
-       schematic, its second attempt, still over 25%.
-     - settling_rm15_150; overshoot_rm15_500 (pending)
+     - Open. A comparator on DRIVE's mean alone does not free the sink at
+       power-up, because the excursion is held on HOLD; a latch that arms
+       5 us after HOLD's first fall entered the band at 606 us on the
+       extracted core. Taken out again with the repaired fast path.
+     - settling_rm15_150 and overshoot_rm15_500 (pending)
    * - R41
      - The sink has no hysteresis, so RANGE raised takes 201 us against the
        150 us aim.
      - Plan target
-     - The sink is a fixed current switched by FAST and ARM, 100 nA on the
-       150 mV range and 50 nA on the 500 mV range, where 3 nA of hysteresis
-       holds it on until HOLD - REPL is back to 7 or 8 mV. On the 150 mV
-       range FAST's own slew gives about 6 mV. RANGE raised comes within
-       10% in 120 us (schematic, events at tt).
+     - Open. A switched sink with hysteresis read 120 us on the schematic,
+       but was taken out again with the repaired fast path, because the
+       step benches' kicked start fired it.
      - make resonator-range, RANGE raised
    * - R42
      - The in-phase transimpedance peaks near 21.7 kOhm whatever the Rf
@@ -425,7 +421,6 @@ unless a row names another run.
      - A 0.6 V supply step at slow drops the settled 150 mV amplitude to
        about 50 mV for 210 us, because the detector reads DRIVE's DC jump.
      - Robustness on a supply that is not quiet
-     - Open. The comparator now takes DRIVE's mean against VCM, which
-       should keep the sink out of a supply step, but the step has not been
-       run with it, and make vstep still runs at tt only.
+     - Open. The comparator on DRIVE's mean was taken out again with the
+       repaired fast path, and make vstep still runs at tt only.
      - make vstep

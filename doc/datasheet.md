@@ -52,49 +52,44 @@ in proportion.
 
 ## Performance
 
-This table is CI's run of commit 43ec1c9 on a clean clone, with the TIA,
-detector, servo and integrator simulated from their extracted layouts and the
-driver, bias and ladder as schematics. No schematic run of this circuit was
-made. Three items of that run are re-run after it with their benches
-mended, as the README says: the setpoint sigma, the model's agreement and the
-500 mV step at fast. Their figures here are from those re-runs
-(RERUN_NOTE).
+This table is from the CI run of the circuit before the integrator's fast path
+was added; the README gives the present circuit's figures so far.
 
-| Row | Limit | tt ext | slow ext | fast ext |
-|---|---|---|---|---|
-| Amplitude error, 150 mV loop at typical | -10 to 10 % | 1.94 |  |  |
-| Amplitude error, 150 mV range | -10 to 10 % | 1.94 | 2.14 | -4.71 |
-| Amplitude error, 500 mV range | -10 to 10 % | 1.74 | 1.37 | -0.18 |
-| Settling from the supply ramp, 150 mV | at most 600 us | 260 | 279 | 182 |
-| Settling from the supply ramp, 500 mV | at most 600 us | 250 | 343 | 226 |
-| Settling after a 50 us ramp, 150 mV (own row) | at most 600 us |  | 250 |  |
-| Settling after a 50 us ramp, 500 mV (own row) | at most 600 us |  | 324 |  |
-| Overshoot of a 4% setpoint step, 150 mV (own row) | at most 25 % | 0.273 | 21.6 | 0.137 |
-| Overshoot of a 4% setpoint step, 500 mV (own row) | at most 25 % | 1.02 | 18.3 | 29.8 |
-| Amplitude change, 3.0 to 3.6 V | at most 3 % | 0.743 |  |  |
-| VCTRL move in 100 us, 20% step up | at least 5 mV | 237 | 261 | 506 |
-| VCTRL move in 100 us, 20% step down | at least 5 mV | 80.9 | 118 | 64.4 |
-| TIA phase margin, worst over VCTRL | at least 55 deg | 63.7 | 68.8 | 58.2 |
-| Servo phase margin | at least 45 deg | 84.9 | 82 | 86.9 |
-| Bias start-up | at most 20 us | 2.26 | 2.39 | 2.09 |
-| Transimpedance tuning at 1 MHz | at least 20 dB |  | 26.8 |  |
-| VDD current, 500 mV range | at most 300 uA | 264 |  |  |
-| Setpoint error sigma, 150 mV, 30 samples | at most 3 % | not measured |  |  |
-| Model against transistors | at most 5 % | not measured |  |  |
-| TIA HD2, 500 mV range (stretch) | at most -40 dBc | -18.5 | -17.8 | -19.1 |
-| TIA HD3, 500 mV range (stretch) | at most -40 dBc | -33.1 | -33 | -33.1 |
-| Frequency pull at Q of 2,000, model (stretch) | at most 50 ppm | not measured |  |  |
-| Settled within 10% from the thermal level with the supply settled, 150 mV range | at most 600 us |  | 397 |  |
-| Settled within 10% from the thermal level with the supply settled, 500 mV range | at most 600 us |  | 537 |  |
-| Settled within 10% from the supply ramp with Rm of 15 kOhm, 150 mV range | at most 600 us | 700 |  |  |
-| Start-up overshoot with Rm of 15 kOhm, 500 mV range | at most 25 % | 31.7 |  |  |
-| Drive amplitude error with Rm of 15 kOhm, 500 mV range | -10 to 10 % | 2.94 |  |  |
-| Drive amplitude error with Rm of 120 kOhm, 150 mV range, judged on amplitude alone | -10 to 10 % | -34.8 |  |  |
-| Drive amplitude error with Rm of 120 kOhm, 500 mV range, judged on amplitude alone | -10 to 10 % | -29.3 |  |  |
+| Row | Limit | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext |
+|---|---|---|---|---|---|---|---|
+| Amplitude error, 150 mV loop at typical | -10 to 10 % | 2.13 | 2.05 |  |  |  |  |
+| Amplitude error, 150 mV range | -10 to 10 % | 2.13 | 2.05 | 2.26 | 2.18 | -3.81 | -3.82 |
+| Amplitude error, 500 mV range | -10 to 10 % | 1.62 | 1.56 | 2.17 | 2.07 | -0.0259 | 0.0228 |
+| Settling from the supply ramp, 150 mV | at most 600 us | 312 | 323 | 319 | 318 | 114 | 233 |
+| Settling from the supply ramp, 500 mV | at most 600 us | 333 | 345 | 438 | 430 | 272 | 281 |
+| Settling after a 50 us ramp, 150 mV (own row) | at most 600 us |  |  | 289 | 305 |  |  |
+| Settling after a 50 us ramp, 500 mV (own row) | at most 600 us |  |  | 404 | 410 |  |  |
+| Overshoot of a 4% setpoint step, 150 mV (own row) | at most 25 % | 0.331 | 0.366 | 12.7 | 14.2 | 0.107 | 0.115 |
+| Overshoot of a 4% setpoint step, 500 mV (own row) | at most 25 % | 2.36 | 2.52 | 1.55 | 1.68 | 4.39 | 4.58 |
+| Amplitude change, 3.0 to 3.6 V | at most 3 % | 0.43 | 0.422 |  |  |  |  |
+| VCTRL move in 100 us, 20% step up | at least 5 mV | 76.1 | 74.9 | 102 | 99.9 | 65.6 | 64.8 |
+| VCTRL move in 100 us, 20% step down | at least 5 mV | 81.2 | 80.9 | 118 | 118 | 65.2 | 64.6 |
+| TIA phase margin, worst over VCTRL | at least 55 deg | 64.1 | 63.8 | 69.1 | 68.8 | 58.5 | 58.2 |
+| Servo phase margin | at least 45 deg | 85.3 | 84.9 | 82.5 | 82 | 87.3 | 86.9 |
+| Bias start-up | at most 20 us | 2.26 | 2.26 | 2.39 | 2.39 | 2.09 | 2.09 |
+| Transimpedance tuning at 1 MHz | at least 20 dB |  |  | 26.8 | 26.9 |  |  |
+| VDD current, 500 mV range | at most 300 uA | 263 | 263 |  |  |  |  |
+| Setpoint error sigma, 150 mV, 30 samples | at most 3 % | 1.52 | 1.65 |  |  |  |  |
+| Model against transistors | at most 5 % |  | 0.377 |  | 0.613 |  | 0.829 |
+| TIA HD2, 500 mV range (stretch) | at most -40 dBc | -18.8 | -18.5 | -18 | -17.8 | -19.5 | -19.2 |
+| TIA HD3, 500 mV range (stretch) | at most -40 dBc | -33.8 | -33.2 | -33.5 | -33 | -33.8 | -33.2 |
+| Frequency pull at Q of 2,000, model (stretch) | at most 50 ppm |  | 9.3 |  | 47.7 |  | 31.1 |
 
-The table is the one that `doc/results_table.py` writes from the run's
-`spec/values.csv`. A row that states one corner has its figure only there.
-The rows at Rm of 15 and 120 kOhm are open (README, "Open items").
+The table is the one that `doc/results_table.py` writes into
+`doc/results_table.md`. The schematic figures (sch) come from `signoff sim
+signoff/crovane.toml` of every bench with `--schematic`, every block a
+schematic. The extracted figures (ext) come from CI's `signoff run
+signoff/crovane.toml` on a clean clone, with the TIA, detector, servo and
+integrator simulated from their extracted layouts and the driver, bias and
+ladder as schematics. The
+mismatch row is 30 fixed-seed samples at tt in both runs, but extraction
+renumbers the devices, so the two runs draw different samples. A row that
+states one corner has its figure only there.
 
 The model's own figures, from the model bench of the same CI run, sit beside
 the transistor loops that the bench runs at each corner:
@@ -113,20 +108,20 @@ circuit started near the model's balance (`doc/model.md`).
 
 | Corner | VDD current, 500 mV range (uA) |
 |---|---|
-| tt | 264 |
+| tt | 263 |
 | slow | 213 |
 | fast | 329 |
 
 These are the mean supply currents of the settled 500 mV loop (bench
-loop500, CI's run of commit 43ec1c9, extracted core).
+loop500, schematic run above; the extracted run reads the same 263 uA at tt).
 The specification bounds the current at typical only. At the fast corner the
 driver's rppd load alone takes (VDD - 1.29 V) / 12 kOhm, so the IP draws
 329 uA there. The 150 mV range draws about the same.
 
-The drawn core (TIA, detector, servo and integrator) covers 122,723 um2 in
+The drawn core (TIA, detector, servo and integrator) covers 116,595 um2 in
 four cells: 9,890 um2 for the TIA, 15,593 for the detector, 41,717 for the
-servo and 55,523 for the integrator with its fast path (each block's own
-signoff run in CI's run of commit 43ec1c9). The driver, bias and ladder are
+servo and 49,395 for the integrator with its fast path (each block's own
+signoff run). The driver, bias and ladder are
 schematic blocks with no layout, and there is no top-level layout.
 
 ## Start-up and settling
@@ -141,20 +136,16 @@ in 305 us on the 150 mV range and 410 us on the 500 mV range.
 
 ![Start-up](plots/startup.png)
 
-Large errors have a path of their own. A second PMOS pair compares HOLD with
-REPL, and a third takes DRIVE's low-passed mean against VCM out of the same
-decision, so a DC shift of DRIVE does not read as amplitude. Once the
-amplitude is about 5% (150 mV range) or 4 to 5% (500 mV range) over the
-setpoint, a fixed sink of 100 nA (150 mV range) or 50 nA (500 mV range) is
-switched into Cint's top plate alone, so VCTRL follows through Rz without a
-step and the small-signal loop is unchanged at balance. On the 500 mV range
-3 nA of hysteresis keeps it on until HOLD - REPL is back to 7 or 8 mV. The
-sink is armed about 5 us after HOLD first falls below REPL following
-power-up, because HOLD holds DRIVE's power-up excursion until its clamp
-releases it, and a falling RANGE edge disarms it until HOLD has fallen below
-the new REPL. With it, RANGE raised comes within 10% in 120 us and RANGE
-lowered in 278 us, and the 150 mV loop at Rm 15 kOhm settles in 443 us
-(schematic, tt, single runs of the events and loop benches).
+Large errors have a path of their own. Once the amplitude passes the setpoint
+by about 10%, a second PMOS pair on HOLD and REPL turns on a sink of 100 to
+200 nA (over corners) into Cint's top plate alone, so VCTRL follows through Rz
+without a step and the small-signal loop is unchanged at balance. The sink is
+armed only once HOLD has first fallen below REPL after power-up, because at
+power-up HOLD is charged far above REPL while the servo brings DRIVE down.
+With VDD and REF already up and the resonator starting from its thermal level
+(0.4 mV on Cm at -40 C), both ranges settle at slow in 452 us (150 mV) and
+408 us (500 mV), against 476 and 617 us without the fast path (schematic). The
+start-up figure and plot above are from the circuit before the fast path.
 
 The transimpedance at 1 MHz moves over about 25 dB as VCTRL goes from 0.15
 to 1.4 V, from 2 kOhm with the triode fully on to the 36 kOhm of the rppd

@@ -10,8 +10,7 @@ zero. The bench therefore opens the loop at the resonator instead of settling
 an envelope. A tone behind Rm stands for DRIVE at the motional branch, VCTRL
 is held at the typical balance through 1 MOhm and Cint's top plate by a
 source, and the integrator's current is read at DRIVE amplitudes 3% under and
-3% over the setpoint (the tone rises over 20 us and holds to 80 us, then
-40 us at the higher level). The setpoint of the sample is where
+3% over the setpoint (80 us, then 40 us). The setpoint of the sample is where
 the straight line through the two points crosses zero. Every block of the
 loop takes part, the servo's offset included, and the run is 120 us against
 the 400 us of the closed-loop bench it replaced. meas.balance fails a level
@@ -20,6 +19,8 @@ across its window.
 
 On the same six seeds at tt, extracted core, the balance bench read these
 errors against the closed-loop bench started near balance and run for 400 us.
+Over all 30 seeds it read a sigma of 1.54% and a mean of 1.30% (`signoff sim
+signoff/crovane.toml setpoint --corner tt`, extracted core).
 
 | Sample | Closed loop, 400 us | Balance, 120 us | Difference |
 |---|---|---|---|
