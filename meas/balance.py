@@ -37,7 +37,7 @@ def balance(low, high):
     return a1 - i1 / slope, slope
 
 
-def settled_balance(path, switch, fs, drive_name="v(drive)", current_name="iint", drift_share=DRIFT_SHARE):
+def settled_balance(path, switch, fs, drive_name="v(drive)", current_name="iint"):
     """Balance amplitude from a two-level run, with both levels and their currents."""
     t, columns = wave.read_real(path, [drive_name, current_name])
     if t[-1] <= switch:
@@ -57,9 +57,9 @@ def settled_balance(path, switch, fs, drive_name="v(drive)", current_name="iint"
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
     for label, drift in (("low", d1), ("high", d2)):
-        if abs(drift) > drift_share * abs(i2 - i1):
+        if abs(drift) > DRIFT_SHARE * abs(i2 - i1):
             raise MeasureError(f"{path}: the integrator current at the {label} level moved by {drift:.4g} A "
-                               f"between the halves of its window, over {drift_share:.0%} of the change "
+                               f"between the halves of its window, over {DRIFT_SHARE:.0%} of the change "
                                "between the levels")
     return {"amplitude": amplitude, "slope": slope, "low": a1, "high": a2, "low_current": i1, "high_current": i2}
 
