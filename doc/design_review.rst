@@ -150,8 +150,9 @@ unless a row names another run.
        feed-forward in the driver alone cut the first dip from 42% to 25%
        with the earlier gate coupling but stretched the recovery, and was
        not kept (VDD step in the 150 mV loop, Cutting the cause). With the
-       present coupling the 0.6 V step moves DRIVE's DC by 186 mV and the
-       amplitude by -27.8%.
+       present coupling, before the integrator's fast path, the 0.6 V step
+       moved DRIVE's DC by 186 mV and the amplitude by -27.8% (R44 for the
+       circuit with the fast path).
      - make vstep, doc/vstep.md
    * - R15
      - Start-up windup. VCTRL wound up to 1.65 to 1.85 V, past the triode's
@@ -208,8 +209,8 @@ unless a row names another run.
      - Record
      - The dip is now the fundamental of each cycle fitted with a straight
        line, the cycles of the supply edge left out, for steps of 0.6 V and
-       0.1 V. On the present circuit it reads -27.8% and -2.5% for the
-       steps up, so the dip is real (R14).
+       0.1 V. On the circuit before the fast path it read -27.8% and -2.5%
+       for the steps up, so the dip is real (R14).
      - make vstep (VDD step in the 150 mV loop)
    * - R20
      - Start-up rests on the 1 us supply ramp's kick. With a 100 us ramp at
@@ -419,8 +420,10 @@ unless a row names another run.
      - the model's step rows (not built)
    * - R44
      - A 0.6 V supply step at slow drops the settled 150 mV amplitude to
-       about 50 mV for 210 us, because the detector reads DRIVE's DC jump.
+       about 50 mV for 210 us, because the detector reads DRIVE's DC jump
+       as amplitude and the integrator's fast sink then fires.
      - Robustness on a supply that is not quiet
      - Open. The comparator on DRIVE's mean was taken out again with the
-       repaired fast path, and make vstep still runs at tt only.
+       repaired fast path. make vstep still runs at tt only, and its
+       record's table is from the circuit before the fast path.
      - make vstep

@@ -244,7 +244,8 @@ triode still conducts.
 
 The settled 150 mV loop was stepped in VDD by 0.6 V (3.0 to 3.6 V) and by
 0.1 V (3.25 to 3.35 V) with 1 us edges (`make vstep`, schematic, tt,
-`doc/vstep.md`):
+`doc/vstep.md`). This table is from the circuit before the integrator's fast
+path:
 
 | Step | Amplitude change (%) | Back within 3% (us) | DRIVE DC change (mV) |
 |---|---|---|---|
@@ -254,11 +255,13 @@ The settled 150 mV loop was stepped in VDD by 0.6 V (3.0 to 3.6 V) and by
 | 0.1 V down | +1.8 | never outside | -30 |
 
 The driver's load returns to VDD, so a supply step moves DRIVE's DC until the
-servo pulls it back, and the peak detector reads that as amplitude for a few
-tens of us. Return the IP's VDD to a quiet, regulated rail. A load that does
-not follow VDD needs the servo's replica to change with it, and of the two
-that were weighed one exceeds the specification's current and the other
-leaves the driver too little gain (`doc/vstep.md`).
+servo pulls it back, and the peak detector reads that as amplitude. On a
+0.6 V step up the fast sink then fires, so the amplitude falls further than
+the table shows and takes several times as long to come back within 3%
+(design review R44). Return the IP's VDD to a quiet, regulated rail. A load
+that does not follow VDD needs the servo's replica to change with it, and of
+the two that were weighed one exceeds the specification's current and the
+other leaves the driver too little gain (`doc/vstep.md`).
 The settled amplitude moves by 0.42% from 3.0 to 3.6 V (the supply row).
 
 ## Using the model

@@ -48,8 +48,8 @@ the servo. Two such loads were weighed and not simulated:
 One change that leaves the replica alone was simulated, a feed-forward in
 the driver. It was tried before the driver's gate coupling moved to 60 kOhm
 and 4 pF for the loop phase at fs, so the "Now" column below is that earlier
-circuit (with the present coupling the same 0.6 V step reads -27.8% and
-186 mV, as in the table at the top). An extra NMOS (10 um by 0.5 um, 12 kOhm of source degeneration)
+circuit (with the present coupling, and before the integrator's fast path,
+the same 0.6 V step read -27.8% and 186 mV, as in the table at the top). An extra NMOS (10 um by 0.5 um, 12 kOhm of source degeneration)
 hangs on DRIVE with its gate coupled to VDD through 1 pF and returned to the
 driver's BIAS through 2 MOhm. A VDD step is meant to lift its current by
 about dVDD / RD for about 2 us while the preset takes over. It was run on the
